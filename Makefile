@@ -1,0 +1,37 @@
+# ATOLL build
+
+PY := .venv/bin/python
+VENV := .venv/requirements.txt
+JOBS ?= $(shell nproc)
+CONFIG := signoff/atoll.toml
+
+.PHONY: all build cells check test signoff clean
+.NOTPARALLEL:
+
+all: build
+
+# Make the virtual environment
+# The copy of requirements.txt is written last, so an install that fails is tried again.
+$(VENV): requirements.txt
+	python3 -m venv .venv
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	cp requirements.txt $(VENV)
+
+# Build cells and views
+build: cells
+
+cells: $(VENV)
+	$(PY) -m atoll.build --jobs $(JOBS)
+
+# Test and sign off
+check: test signoff
+
+test: $(VENV)
+	$(PY) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG) -j $(JOBS)
+
+clean:
+	rm -rf build .pytest_cache
+	find . -path ./.venv -prune -o -name __pycache__ -type d -exec rm -rf {} +

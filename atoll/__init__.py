@@ -1,0 +1,1 @@
+"""ATOLL thick-oxide cell library for IHP SG13G2."""

@@ -1,0 +1,33 @@
+"""Cell table"""
+
+from dataclasses import dataclass, field
+
+
+@dataclass
+class Entry:
+    name: str
+    function: str
+    pins: dict = field(default_factory=dict)  # signal pin -> direction
+    kind: str = "logic"  # logic, tap, fill
+    sites: int = 0  # fixed width of a cell without devices
+    release: str = "first"
+
+
+CELLS = [
+    Entry("atoll_inv_1", "Y = !A", {"A": "input", "Y": "output"}),
+    Entry("atoll_buf_1", "Y = A", {"A": "input", "Y": "output"}),
+    Entry("atoll_tiehi_1", "HI = 1", {"HI": "output"}),
+    Entry("atoll_tielo_1", "LO = 0", {"LO": "output"}),
+    Entry("atoll_tap_1", "substrate and NWell ties", kind="tap", sites=2),
+    Entry("atoll_fill_1", "filler", kind="fill", sites=1),
+    Entry("atoll_fill_2", "filler", kind="fill", sites=2),
+    Entry("atoll_fill_4", "filler", kind="fill", sites=4),
+]
+
+BY_NAME = {entry.name: entry for entry in CELLS}
+
+
+def entry(name):
+    if name not in BY_NAME:
+        raise KeyError(f"{name} is not in the cell table")
+    return BY_NAME[name]

@@ -1,0 +1,5 @@
+* atoll_inv_1: inverter
+.subckt atoll_inv_1 A Y VDD VSS
+XMN0 Y A VSS VSS sg13_hv_nmos w=0.74u l=0.60u
+XMP0 Y A VDD VDD sg13_hv_pmos w=1.50u l=0.50u
+.ends atoll_inv_1

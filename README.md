@@ -1,0 +1,91 @@
+# ATOLL
+
+ATOLL is a standard-cell library for self-timed control logic on IHP SG13G2. It runs from a single 3.3 V supply, and every transistor is a thick-oxide `sg13_hv_nmos` or `sg13_hv_pmos`. The central cell is the Muller C-element, built like a static latch: a clocked-inverter stack drives the storage node, a tri-state feedback inverter keeps it, and inverters isolate the inputs and the output.
+
+Each cell is written directly as a SPICE subcircuit in `cells/`, and that file is the LVS schematic. A Python layout generator reads it, places and routes the transistors on the library's own row template with OR-Tools CP-SAT, and draws the layout through `klayout.db`. The generator only reads the schematic, so LVS compares the layout with a source that was written apart from it. The cells are characterised with ngspice on the netlist that `signoff extract` writes, and a test block that uses every row cell is placed and routed with OpenROAD. The installed `signoff` command judges the library.
+
+## Cells
+
+Cell names begin with `atoll_`. Every cell also has the supply pins VDD and VSS. C(A, B) rises when all inputs are 1, falls when all are 0, and holds its value otherwise.
+
+| Cell | Pins | Function | Status |
+|---|---|---|---|
+| `atoll_inv_1` | A, Y | Y = !A | first release, being drawn |
+| `atoll_buf_1` | A, Y | Y = A | first release, being drawn |
+| `atoll_tiehi_1` | HI | 1 through a gate-protecting device | first release, being drawn |
+| `atoll_tielo_1` | LO | 0 through a gate-protecting device | first release, being drawn |
+| `atoll_tap_1` | none | substrate and NWell ties, row end | first release, being drawn |
+| `atoll_fill_1`, `atoll_fill_2`, `atoll_fill_4` | none | filler without devices | first release, being drawn |
+| `atoll_tinv_1` | A, EN, Y | Y = !A when EN is asserted, else high impedance | first release, drawn next |
+| `atoll_c2_1` | A, B, Q | Q = C(A, B) with a gated keeper | first release, drawn next |
+| `atoll_c2w_1` | A, B, Q | Q = C(A, B) with a weak keeper | second release |
+| `atoll_ac2_1` | A, B, Q | Q rises when A and B are 1 and falls when A is 0 | second release |
+| `atoll_c3_1` | A, B, C, Q | Q = C(A, B, C) | second release |
+| `atoll_mutex_1` | R1, R2, G1, G2 | mutual exclusion with a metastability filter | second release |
+| `atoll_lctrl_1` | Rin, Ain, Rout, Aout, Lt, RESET_B | four-phase latch controller with reset | second release |
+
+The second-release cells are drawn after the first release routes in the test block. The row template is tapless. Cells carry no well ties, so a row needs `atoll_tap_1` at the spacing that the latch-up rules allow, and the tap also ends the row.
+
+## Required tools
+
+You need the following tools. Except for the Python packages, they must already be installed and on your `PATH`.
+
+| Tool | Used for |
+|---|---|
+| KLayout | DRC, and layout drawing through its Python package |
+| Magic | extraction for LVS and parasitics |
+| Netgen | LVS comparison |
+| ngspice | characterisation and benches |
+| OpenROAD | placing and routing the test block |
+| Python 3.11 | the generator and the tests, with the packages pinned in `requirements.txt` |
+| `signoff` | sign-off of the library |
+
+The Python packages are installed into the virtual environment `.venv` in the repository root, which `make` creates for you.
+
+## Building and checking
+
+Two commands build and check the library:
+
+```
+make
+make check
+```
+
+`make` creates `.venv` from `requirements.txt` when it is missing or older than that file. It then builds every drawn cell into `build/gds/<cell>.gds` and writes `lef/atoll.lef`, with one process per cell. `make check` runs the tests with pytest and then runs `signoff run signoff/atoll.toml`. By default both use every core of the machine. To use fewer, set `JOBS` (for example, `make check JOBS=2`).
+
+| Target | Action |
+|---|---|
+| `all` | the default, same as `build` |
+| `build` | everything that `make` produces |
+| `cells` | layouts in `build/gds` and the LEF abstract |
+| `test` | pytest on `tests/` |
+| `signoff` | `signoff run signoff/atoll.toml` |
+| `check` | `test`, then `signoff` |
+| `clean` | removes `build/` and the Python caches, and keeps `.venv` |
+
+`.ci/run` is the script that CI runs. It installs the missing system packages, checks that the tools above are present, then runs `make` and the two parts of `make check`, and prints the time of each stage. You can run it on your own machine with `bash .ci/run`.
+
+## Sign-off
+
+The last line that `signoff` prints is the verdict. Only SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, and `make check` then exits with status 0. SIGNOFF FAIL and SIGNOFF ERROR make `make check` fail. The logs and `report.json` of the last run are in `build/signoff/atoll/`.
+
+`signoff/atoll.toml` tells signoff where the views of each cell are. It includes `signoff/atoll.limits.toml`, which holds the kind, the kit, the corners, the cell list and the bench limits. That file is a locked copy of the project's specification and must not be edited, because signoff's `lock` check compares it byte for byte with the specification.
+
+## Open items
+
+Every open item is a row of `signoff/pending`, with a key and a reason of a few words. A key that begins with `atoll:` names a signoff check and an item, such as `atoll:drc:atoll_c2_1` for a cell that is not drawn yet. Other keys are the project's own items, such as planned faults, documents and review cases. CI prints the list at the end of each run. When an item is done, remove its row, because signoff reports a row that covers no failure as a failure of its own.
+
+## Repository
+
+| Path | Holds |
+|---|---|
+| `atoll/` | the Python package: kit, template, place, route, draw, lef, characterise, liberty, verilog, effort |
+| `cells/` | the schematics, written directly in SPICE |
+| `lef/`, `lib/`, `verilog/` | committed views |
+| `benches/` | signoff benches |
+| `flow/` | test block, OpenROAD script, GDS merge |
+| `signoff/` | configurations, locked limits copy, pending list |
+| `doc/` | user guide: template, cells, characterisation, studies, design review |
+| `tests/` | pytest, with inputs written here in `tests/cases/`, files taken from elsewhere in `tests/fixtures/` and the planted faults in `tests/faults/` |
+| `.ci/run` | the CI script |
+| `build/` | generated layouts, netlists and signoff logs, not committed |

@@ -27,10 +27,10 @@ cells: $(VENV)
 check: test signoff
 
 test: $(VENV)
-	$(PY) -m pytest -q tests
+	@start=$$(date +%s); $(PY) -m pytest -v tests && echo "==== pytest: $$(( $$(date +%s) - start )) s"
 
 signoff:
-	signoff run $(CONFIG) -j $(JOBS)
+	@start=$$(date +%s); signoff run $(CONFIG) -j $(JOBS) && echo "==== signoff run: $$(( $$(date +%s) - start )) s"
 
 clean:
 	rm -rf build .pytest_cache

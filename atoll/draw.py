@@ -101,10 +101,10 @@ def wires(drawing, routing):
     xs = grid.xs
     half = t.wire / 2
     shapes = {}
-    for net, parts in routing.nets.items():
+    for net, parts in sorted(routing.nets.items()):
         m1 = db.Region()
         m2 = db.Region()
-        for c, k in parts["m1"]:
+        for c, k in sorted(parts["m1"]):
             y = t.track_y(k)
             wide = t.pad_long if (c, k) in parts["vias"] else t.wire
             if (c, k) in routing.contacts.get(net, ()):
@@ -113,15 +113,15 @@ def wires(drawing, routing):
             if (c, k) in routing.gates:
                 wide = max(wide, t.cont + 2 * t.m1_endcap)
             m1.insert(centred(xs[c], y, wide, t.wire))
-        for (c1, k1), (c2, k2) in parts["m1_edges"]:
+        for (c1, k1), (c2, k2) in sorted(parts["m1_edges"]):
             m1.insert(box(xs[c1] - (half if c1 == c2 else 0), t.track_y(k1) - (half if k1 == k2 else 0),
                           xs[c2] + (half if c1 == c2 else 0), t.track_y(k2) + (half if k1 == k2 else 0)))
-        for c, k in parts["m2"]:
+        for c, k in sorted(parts["m2"]):
             tall = t.m2_pad_long if (c, k) in parts["vias"] else t.m2_wire
             m2.insert(centred(xs[c], t.track_y(k), t.m2_wire, tall))
-        for (c1, k1), (c2, k2) in parts["m2_edges"]:
+        for (c1, k1), (c2, k2) in sorted(parts["m2_edges"]):
             m2.insert(box(xs[c1] - t.m2_wire / 2, t.track_y(k1), xs[c1] + t.m2_wire / 2, t.track_y(k2)))
-        for c, k in parts["vias"]:
+        for c, k in sorted(parts["vias"]):
             drawing.add("Via1.drawing", centred(xs[c], t.track_y(k), t.via1, t.via1))
         m1 = close(m1, t.m1_space)
         m2 = close(m2, t.m2_space)

@@ -147,6 +147,21 @@ class Problem:
                 self.clash[("m2", c, k)].append(("m2", c, k + 1))
                 self.clash[("m2", c, k + 1)].append(("m2", c, k))
 
+        # Refuse fixed terminals of two nets that are closer than the spacing rule
+        owner = {}
+        for net in self.nets:
+            for term in self.terms[net]:
+                if term.fixed:
+                    for node in term.nodes:
+                        owner[node] = net
+        for node, net in owner.items():
+            for other in self.clash[node]:
+                if owner.get(other, net) != net:
+                    raise RouteError(
+                        f"{cell}: terminals of {net} and {owner[other]} at x = {grid.xs[node[1]]} and "
+                        f"{grid.xs[other[1]]} um are closer than the Metal1 spacing allows",
+                        [net, owner[other]])
+
         # Keep each net near its own terminals
         self.window = {}
         for net in self.nets:
@@ -507,7 +522,7 @@ def _model(problem):
                 raise RouteError(f"{problem.cell}: a terminal of {net} lies outside its window", [net])
             model.add_exactly_one(sinks.values())
             ends[net, number] = (sources, sinks)
-            for node in set(inflow) | set(outflow):
+            for node in sorted(set(inflow) | set(outflow)):
                 model.add(sum(inflow.get(node, [])) == sum(outflow.get(node, [])))
 
     costs = [problem.edges[index][3] * e for (net, index), e in edge_var.items()]

@@ -154,7 +154,7 @@ class Template:
             ("Rail width", self.rail_width, "the flow's Metal1 follow-pin width"),
             ("N diffusion bottom", self.n_bottom, "pSD.j1 against the tap implant of the mirrored row"),
             ("N diffusion width, most", self.n_width_max, "template choice"),
-            ("N/P diffusion gap", self.gap, "pSD.i1 plus pSD.j1"),
+            ("N/P diffusion gap", self.gap, "pSD.i1 plus pSD.j1, plus one Metal1 pitch for each track over 11"),
             ("P diffusion bottom", self.p_bottom, "N top plus the gap"),
             ("P diffusion width, most", self.p_width_max, "template choice"),
             ("NWell bottom", self.nwell_bottom, "pSD.i1 below the P diffusion"),
@@ -173,3 +173,12 @@ class Template:
 
 def make(tracks=12, kit=None):
     return Template(kit=kit or kitmodule.load(), tracks=tracks)
+
+
+def main():
+    for item, value, source in make().describe():
+        print(f"{item:28} {value:6.2f} um  {source}")
+
+
+if __name__ == "__main__":
+    main()

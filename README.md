@@ -10,12 +10,12 @@ Cell names begin with `atoll_`. Every cell also has the supply pins VDD and VSS.
 
 | Cell | Pins | Function | Status |
 |---|---|---|---|
-| `atoll_inv_1` | A, Y | Y = !A | first release, being drawn |
-| `atoll_buf_1` | A, Y | Y = A | first release, being drawn |
-| `atoll_tiehi_1` | HI | 1 through a gate-protecting device | first release, being drawn |
-| `atoll_tielo_1` | LO | 0 through a gate-protecting device | first release, being drawn |
-| `atoll_tap_1` | none | substrate and NWell ties, row end | first release, being drawn |
-| `atoll_fill_1`, `atoll_fill_2`, `atoll_fill_4` | none | filler without devices | first release, being drawn |
+| `atoll_inv_1` | A, Y | Y = !A | first release, drawn |
+| `atoll_buf_1` | A, Y | Y = A | first release, drawn |
+| `atoll_tiehi_1` | HI | 1 through a gate-protecting device | first release, drawn |
+| `atoll_tielo_1` | LO | 0 through a gate-protecting device | first release, drawn |
+| `atoll_tap_1` | none | substrate and NWell ties, row end | first release, drawn |
+| `atoll_fill_1`, `atoll_fill_2`, `atoll_fill_4` | none | filler without devices | first release, drawn |
 | `atoll_tinv_1` | A, EN, Y | Y = !A when EN is asserted, else high impedance | first release, drawn next |
 | `atoll_c2_1` | A, B, Q | Q = C(A, B) with a gated keeper | first release, drawn next |
 | `atoll_c2w_1` | A, B, Q | Q = C(A, B) with a weak keeper | second release |
@@ -24,7 +24,7 @@ Cell names begin with `atoll_`. Every cell also has the supply pins VDD and VSS.
 | `atoll_mutex_1` | R1, R2, G1, G2 | mutual exclusion with a metastability filter | second release |
 | `atoll_lctrl_1` | Rin, Ain, Rout, Aout, Lt, RESET_B | four-phase latch controller with reset | second release |
 
-The second-release cells are drawn after the first release routes in the test block. The row template is tapless. Cells carry no well ties, so a row needs `atoll_tap_1` at the spacing that the latch-up rules allow, and the tap also ends the row.
+The second-release cells are drawn after the first release routes in the test block. The row is 5.04 um high on the site `atoll_site` (0.48 um by 5.04 um), and `doc/template.rst` gives every template value with the rule that sets it. The row template is tapless. Cells carry no well ties, so a row needs `atoll_tap_1` at the spacing that the latch-up rules allow, and the tap also ends the row.
 
 ## Required tools
 
@@ -63,7 +63,7 @@ make check
 | `check` | `test`, then `signoff` |
 | `clean` | removes `build/` and the Python caches, and keeps `.venv` |
 
-`.ci/run` is the script that CI runs. It installs the missing system packages, checks that the tools above are present, then runs `make` and the two parts of `make check`, and prints the time of each stage. You can run it on your own machine with `bash .ci/run`.
+`.ci/run` is the script that CI runs. It installs the missing system packages, checks that the tools above are present, then runs `make` and `make check`, and prints the time of each stage. You can run it on your own machine with `bash .ci/run`.
 
 ## Sign-off
 
@@ -79,7 +79,7 @@ Every open item is a row of `signoff/pending`, with a key and a reason of a few 
 
 | Path | Holds |
 |---|---|
-| `atoll/` | the Python package: kit, template, place, route, draw, lef, characterise, liberty, verilog, effort |
+| `atoll/` | the Python package: kit, template, netlist, place, route, draw, lef, generate, build, picture (characterise, liberty, verilog and effort come with later work) |
 | `cells/` | the schematics, written directly in SPICE |
 | `lef/`, `lib/`, `verilog/` | committed views |
 | `benches/` | signoff benches |

@@ -5,7 +5,7 @@ VENV := .venv/requirements.txt
 JOBS ?= $(shell nproc)
 CONFIG := signoff/atoll.toml
 
-.PHONY: all build cells check test signoff clean
+.PHONY: all build cells views check test signoff clean
 .NOTPARALLEL:
 
 all: build
@@ -22,6 +22,10 @@ build: cells
 
 cells: $(VENV)
 	$(PY) -m atoll.build --jobs $(JOBS)
+
+# Copy the built abstract over the committed one; signoff's rebuilt check compares the two
+views: cells
+	cp build/lef/atoll.lef lef/atoll.lef
 
 # Test and sign off
 check: test signoff

@@ -27,7 +27,7 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--cells-dir", default="cells")
     parser.add_argument("--gds-dir", default="build/gds")
-    parser.add_argument("--lef", default="lef/atoll.lef")
+    parser.add_argument("--lef", default="build/lef/atoll.lef")
     args = parser.parse_args(argv)
 
     names = args.cells or [e.name for e in library.CELLS]

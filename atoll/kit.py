@@ -48,6 +48,8 @@ def _read_rules(path):
         text = path.read_text()
     except OSError as error:
         raise KitError(f"cannot read rule file {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise KitError(f"rule file {path} is garbled: not text") from None
     try:
         rules = json.loads(text)["drc_rules"]
     except (ValueError, KeyError, TypeError) as error:
@@ -62,6 +64,8 @@ def _read_layers(path):
         text = path.read_text()
     except OSError as error:
         raise KitError(f"cannot read layer map {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise KitError(f"layer map {path} is garbled: not text") from None
     layers = {}
     for block in re.findall(r"<properties>(.*?)</properties>", text, re.S):
         name = re.search(r"<name>([^<]*)</name>", block)
@@ -78,6 +82,8 @@ def _read_tracks(path):
         text = path.read_text()
     except OSError as error:
         raise KitError(f"cannot read technology LEF {path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise KitError(f"technology LEF {path} is garbled: not text") from None
     tracks = {}
     for layer in ("Metal1", "Metal2"):
         block = re.search(rf"^LAYER {layer}\b(.*?)^END {layer}\b", text, re.S | re.M)

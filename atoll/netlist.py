@@ -59,6 +59,8 @@ def read(path):
         text = path.read_text()
     except OSError as error:
         raise SchematicError(f"{path}: {error.strerror}") from None
+    except UnicodeDecodeError:
+        raise SchematicError(f"{path}: garbled, not text") from None
 
     # Join continuation lines, keeping the first line number
     lines = []

@@ -1,0 +1,121 @@
+Row template
+============
+
+Every ATOLL cell sits on one tapless row template. The row is 5.04 um high and is built on the
+site ``atoll_site`` (``CLASS CORE``, ``SYMMETRY Y``, 0.48 um by 5.04 um), so a cell is a whole
+number of 0.48 um sites wide. Rows are mirrored in a block, so neighbouring rows share the VSS or
+the VDD rail.
+
+The generator reads every rule value from the kit's ``sg13g2_tech_default.json``, every layer from
+the kit's ``sg13g2.lyp`` and the two routing pitches from the kit's technology LEF, so no number of
+the kit is typed into the project. The values below are the ones that ``python -m atoll.template``
+printed at commit 59c26e0.
+
+.. figure:: atoll_inv_1.svg
+   :width: 40%
+
+   ``atoll_inv_1`` as generated: Activ green, GatPoly red, Metal1 blue, NWell dashed brown and pSD
+   dotted red. Made with ``python -m atoll.picture atoll_inv_1``.
+
+Values
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 12 56
+
+   * - Item
+     - Value (um)
+     - Set by
+   * - Row height
+     - 5.04
+     - 12 Metal1 tracks at 0.42 um (see the next section)
+   * - Site width
+     - 0.48
+     - Metal2 pitch of the technology LEF
+   * - Metal1 tracks
+     - 0.42
+     - horizontal, from y = 0, the technology LEF's Metal1 pitch
+   * - Metal2 tracks
+     - 0.48
+     - vertical, offset 0.24 so that each site has a track in its middle
+   * - Rails
+     - 0.44
+     - Metal1, VSS centred on y = 0 and VDD on the top edge, across the whole cell; the flow's
+       follow-pin width
+   * - N diffusion
+     - 0.58 to 1.58
+     - bottom set by pSD.j1 (0.40) against the substrate-tie implant of the tap in the mirrored
+       row; width at most 1.0
+   * - N/P diffusion gap
+     - 1.22
+     - pSD.i1 plus pSD.j1 (0.40 each), plus the one Metal1 pitch that the taller row adds
+   * - P diffusion
+     - 2.80 to 4.30
+     - width at most 1.5, top 0.74 below the cell edge
+   * - NWell
+     - 2.40 to 5.46
+     - pSD.i1 below the P diffusion, one Metal1 pitch past the top edge; NW.c1 and NW.d1 relax to
+       0.31 inside DigiBnd
+   * - pSD
+     - 2.40 to 4.70
+     - from the NWell edge to pSD.i1 above the highest P diffusion
+   * - ThickGateOx
+     - -0.42 to 5.46
+     - over the whole cell width, one Metal1 pitch past top and bottom, so that TGO.a holds around
+       the rail ties
+   * - DigiBnd and prBoundary
+     - outline
+     - on the cell outline, so that the kit's DigiBnd rules apply
+   * - Gate length
+     - 0.60 (N), 0.50 (P)
+     - the 3.3 V rating of the thick-oxide devices
+   * - Contacted gate pitch
+     - 0.98 (N), 0.88 (P)
+     - L plus Cnt.f (0.11) on each side plus Cnt.a (0.16)
+   * - Uncontacted gate pitch
+     - 0.85 (N), 0.75 (P)
+     - L plus Gat.b1 (0.25); where the two devices differ in width, L plus Act.c (0.23) plus
+       Gat.d (0.07), so that the wider diffusion extends past its gate
+   * - Gate contacts
+     - y = 2.52
+     - on the first Metal1 track above the middle of the gap
+   * - Wires
+     - 0.21
+     - Metal1 and Metal2 wires are 0.21 um wide, with 0.29 um pads at contacts and vias for the
+       end-cap rules M1.c1 and V1.c1
+
+A gate whose P and N devices share an input is one poly column. Contacts beside a gate sit where the
+0.60 um NMOS gate needs them, so that the P and N contacts of a column line up. The Metal1 tracks
+next to the rails carry only the rail's own net, and of the 12 tracks 8 are free for wiring:
+two over the N diffusion, three over the P diffusion, two in the gap and one above the P
+contacts. The gap's third track carries the gate contacts.
+
+Pins are vertical Metal1 runs, at least 0.21 um wide and two tracks long, centred on a Metal2
+track, with other Metal1 at least 0.185 um from their long sides. Every signal pin of a cell has at
+least one such run, where the router can land a Via1.
+
+Why the row is 5.04 um high
+---------------------------
+
+The plan starts from a 4.62 um row (11 tracks), which fits the inverter, buffer, tie, tap and fill
+cells. Before fixing the height, the gated-keeper C-element of the plan (18 transistors, the routing
+case ``tests/cases/c2_gated.spice``) was placed and routed by the generator at both heights. At
+4.62 um it does not route: where the keeper's VDD contact and a VSS contact share a column, the
+narrow keeper PMOS puts its only contact on the lowest P track, so only the two gap tracks cross
+that column, and the gate contacts beside it block one of those. Three nets (X, XN and BN) must
+pass there. At 5.04 um the extra pitch goes into the gap, which then has two free tracks beside
+the gate-contact track, and the case routes. The tests in ``tests/test_c2_gated.py`` keep both results.
+A better router might route the case at 4.62 um; this one does not, so every cell uses 5.04 um.
+
+Tap and fill cells
+------------------
+
+``atoll_tap_1`` is two sites wide. It ties the substrate under VSS and the NWell under VDD, each
+with a 0.64 um by 0.30 um Activ and two contacts under the rail. Its ThickGateOx, NWell and
+substrate-tie implant reach 0.27 um past its sides, so the tap can end a row. Cells carry no ties,
+so a block needs a tap within the 20 um of the latch-up rules LU.a and LU.b of every diffusion.
+
+The fill cells ``atoll_fill_1``, ``atoll_fill_2`` and ``atoll_fill_4`` hold no devices. Like every
+other cell, they carry the rails, the NWell, pSD, ThickGateOx and DigiBnd of the template, so that
+these layers stay continuous wherever cells abut.

@@ -1,0 +1,5 @@
+* Inverter whose N body is on VDD
+.subckt body_on_vdd A Y VDD VSS
+MN0 Y A VSS VDD sg13_hv_nmos w=0.74u l=0.60u
+MP0 Y A VDD VDD sg13_hv_pmos w=1.50u l=0.50u
+.ends body_on_vdd

@@ -1,0 +1,7 @@
+* Wide first stage driving a narrow second stage
+.subckt chain_wide_narrow A Y VDD VSS
+MN0 n1 A VSS VSS sg13_hv_nmos w=1.00u l=0.60u
+MP0 n1 A VDD VDD sg13_hv_pmos w=1.50u l=0.50u
+MN1 Y n1 VSS VSS sg13_hv_nmos w=0.50u l=0.60u
+MP1 Y n1 VDD VDD sg13_hv_pmos w=0.80u l=0.50u
+.ends chain_wide_narrow

@@ -1,0 +1,41 @@
+"""Transistor placement"""
+
+from pathlib import Path
+
+from atoll import netlist, place
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+
+def placed(path, tech):
+    cell = netlist.read(path)
+    placement = place.place(cell, tech)
+    return placement, place.locate(placement, tech, cell.name)
+
+
+def shared(placement):
+    return sum(1 for join in placement.joins for kind in join.values() if kind == "share")
+
+
+def test_chained_inverters_share_diffusion_and_are_narrower_than_two_inverters(tech):
+    _, single = placed(ROOT / "cells" / "atoll_inv_1.spice", tech)
+    placement, pair = placed(CASES / "inv_pair.spice", tech)
+    assert placement.joins == [{"n": "share", "p": "share"}]
+    assert pair.width < 2 * single.width
+    assert (pair.width, 2 * single.width) == (2.88, 3.84)
+
+
+def test_chained_inverters_share_their_supply_terminal(tech):
+    placement, _ = placed(CASES / "inv_pair.spice", tech)
+    first, second = placement.columns
+    assert (first["n"].right, second["n"].left) == ("VSS", "VSS")
+    assert (first["p"].right, second["p"].left) == ("VDD", "VDD")
+
+
+def test_unequal_widths_share_as_many_joins_and_width_in_either_order(tech):
+    narrow_wide, geometry_nw = placed(CASES / "chain_narrow_wide.spice", tech)
+    wide_narrow, geometry_wn = placed(CASES / "chain_wide_narrow.spice", tech)
+    assert narrow_wide.joins == wide_narrow.joins == [{"n": "share", "p": "share"}]
+    assert shared(narrow_wide) == shared(wide_narrow) == 2
+    assert geometry_nw.width == geometry_wn.width == 2.88

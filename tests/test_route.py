@@ -1,0 +1,97 @@
+"""Cell routing"""
+
+from pathlib import Path
+
+import pytest
+
+from atoll import netlist, place, route
+from atoll.template import snap
+
+ROOT = Path(__file__).resolve().parents[1]
+NETS = {
+    "atoll_inv_1": ["A", "VDD", "VSS", "Y"],
+    "atoll_buf_1": ["A", "VDD", "VSS", "Y", "n1"],
+}
+
+
+@pytest.fixture(scope="module", params=sorted(NETS))
+def routed(request, tech):
+    cell = netlist.read(ROOT / "cells" / f"{request.param}.spice")
+    placement = place.place(cell, tech)
+    geometry = place.locate(placement, tech, cell.name)
+    return cell, geometry, route.route(cell.name, geometry, tech, cell.ports)
+
+
+def test_real_cell_routes_every_net_in_one_piece_with_its_rail(routed, tech, count_pieces):
+    cell, _, routing = routed
+    assert sorted(routing.nets) == NETS[cell.name]
+    assert {net: count_pieces(routing, net, tech.tracks) for net in routing.nets} == {net: 1 for net in NETS[cell.name]}
+
+
+def test_real_cell_wires_end_on_used_nodes(routed):
+    _, _, routing = routed
+    for net, parts in routing.nets.items():
+        for layer in ("m1", "m2"):
+            ends = {node for edge in parts[f"{layer}_edges"] for node in edge}
+            assert ends <= parts[layer], (net, layer, sorted(ends - parts[layer]))
+        assert parts["vias"] <= parts["m1"] & parts["m2"], net
+
+
+def test_real_cell_rails_span_every_column(routed, tech):
+    _, _, routing = routed
+    columns = set(range(len(routing.grid.xs)))
+    assert {c for c, k in routing.nets["VSS"]["m1"] if k == 0} == columns
+    assert {c for c, k in routing.nets["VDD"]["m1"] if k == tech.tracks} == columns
+
+
+def test_real_cell_reaches_every_gate_and_contact(routed, tech):
+    _, geometry, routing = routed
+    column = {x: i for i, x in enumerate(routing.grid.xs)}
+    for x, sides in geometry.gates:
+        (net,) = {net for net, _, _ in sides.values()}
+        assert (column[snap(x)], tech.gate_track) in routing.nets[net]["m1"], (net, x)
+    for region in geometry.regions:
+        if region.contacted:
+            nodes = {(column[snap(region.x)], k) for k in tech.contact_tracks(region.side, region.width)}
+            assert nodes & routing.nets[region.net]["m1"], (region.net, region.x)
+
+
+def test_real_cell_has_a_pin_run_on_a_metal2_track_for_every_signal_port(routed):
+    cell, _, routing = routed
+    xs = routing.grid.xs
+    assert sorted(routing.pins) == ["A", "Y"]
+    for port in ("A", "Y"):
+        runs = routing.pins[port]
+        assert len(runs) >= 1, port
+        for (c1, k1), (c2, k2) in runs:
+            assert (c1 == c2, k2 - k1, xs[c1] in routing.grid.m2) == (True, 1, True), (port, runs)
+            assert {(c1, k1), (c2, k2)} <= routing.nets[port]["m1"]
+
+
+def two_gates(tech, distance):
+    """Two N gates of nets A and B the given distance apart in an 8-site cell."""
+    x = 1.44
+    return place.Geometry(
+        width=round(8 * tech.site_width, 4),
+        gates=[(x, {"n": ("A", 0.6, 0.74)}), (round(x + distance, 4), {"n": ("B", 0.6, 0.74)})],
+        regions=[],
+        diffusion=[],
+    )
+
+
+def test_gates_5nm_closer_than_metal1_spacing_are_refused(tech):
+    distance = round(tech.pad_long + tech.m1_space - 0.005, 4)
+    with pytest.raises(route.RouteError) as error:
+        route.route("pair", two_gates(tech, distance), tech, ["A", "B", "VDD", "VSS"])
+    assert str(error.value) == (
+        "pair: terminals of A and B at x = 1.44 and 1.905 um are closer than the Metal1 spacing allows")
+    assert error.value.open_nets == ["A", "B"]
+
+
+def test_gates_at_exactly_metal1_spacing_route(tech, count_pieces):
+    distance = round(tech.pad_long + tech.m1_space, 4)
+    assert distance == 0.47
+    routing = route.route("pair", two_gates(tech, distance), tech, ["A", "B", "VDD", "VSS"])
+    assert sorted(routing.nets) == ["A", "B"]
+    assert {net: count_pieces(routing, net, tech.tracks) for net in routing.nets} == {"A": 1, "B": 1}
+    assert {port: bool(routing.pins[port]) for port in ("A", "B")} == {"A": True, "B": True}

@@ -24,6 +24,8 @@ Cell names begin with `atoll_`. Every cell also has the supply pins VDD and VSS.
 | `atoll_mutex_1` | R1, R2, G1, G2 | mutual exclusion with a metastability filter | second release |
 | `atoll_lctrl_1` | Rin, Ain, Rout, Aout, Lt, RESET_B | four-phase latch controller with reset | second release |
 
+Two cases from a second review of the plan add to this table. A resettable C-element `atoll_c2r_1` (A, B, RESET_B, Q), cleared by an active-low RESET_B, comes with the C-element, so that a Muller ring starts in a known state. Every sequential cell gets a hold bench that tests each input state that holds, with both stored values, and reports the worst. `doc/design_review.rst` gives both cases.
+
 The second-release cells are drawn after the first release routes in the test block. The row is 5.04 um high on the site `atoll_site` (0.48 um by 5.04 um), and `doc/template.rst` gives every template value with the rule that sets it. The row template is tapless. Cells carry no well ties, so a row needs `atoll_tap_1` at the spacing that the latch-up rules allow, and the tap also ends the row.
 
 ## Required tools
@@ -51,13 +53,14 @@ make
 make check
 ```
 
-`make` creates `.venv` from `requirements.txt` when it is missing or older than that file. It then builds every drawn cell into `build/gds/<cell>.gds` and writes `lef/atoll.lef`, with one process per cell. `make check` runs the tests with pytest and then runs `signoff run signoff/atoll.toml`. By default both use every core of the machine. To use fewer, set `JOBS` (for example, `make check JOBS=2`).
+`make` creates `.venv` from `requirements.txt` when it is missing or older than that file. It then builds every drawn cell into `build/gds/<cell>.gds` and writes the library abstract `build/lef/atoll.lef`, with one process per cell. The committed abstract `lef/atoll.lef` changes only through `make views`, and signoff's `rebuilt` check fails when it differs from the built one. `make check` runs the tests with pytest and then runs `signoff run signoff/atoll.toml`. By default both use every core of the machine. To use fewer, set `JOBS` (for example, `make check JOBS=2`).
 
 | Target | Action |
 |---|---|
 | `all` | the default, same as `build` |
 | `build` | everything that `make` produces |
-| `cells` | layouts in `build/gds` and the LEF abstract |
+| `cells` | layouts in `build/gds` and the LEF abstract in `build/lef` |
+| `views` | copies the built abstract over the committed `lef/atoll.lef` |
 | `test` | pytest on `tests/` |
 | `signoff` | `signoff run signoff/atoll.toml` |
 | `check` | `test`, then `signoff` |

@@ -148,7 +148,7 @@ class Problem:
                 self.clash[("m2", c, k + 1)].append(("m2", c, k))
 
         # Refuse fixed terminals of two nets that are closer than the spacing rule
-        owner = {}
+        self.fixed = owner = {}
         for net in self.nets:
             for term in self.terms[net]:
                 if term.fixed:
@@ -222,12 +222,7 @@ class Problem:
 def maze(problem):
     """Negotiated-congestion maze routing; a start for the CP-SAT model."""
     history = {}
-    fixed = {}
-    for net in problem.nets:
-        for term in problem.terms[net]:
-            if term.fixed:
-                for node in term.nodes:
-                    fixed[node] = net
+    fixed = problem.fixed
     trees = {}
     occupied = {}
     for round_ in range(MAZE_ROUNDS):
@@ -447,13 +442,12 @@ def _model(problem):
                 model.add_implication(e, use[net, b])
 
     # Fixed nodes
-    fixed = {}
+    fixed = problem.fixed
     for net in problem.nets:
         for term in problem.terms[net]:
             if term.fixed:
                 for node in term.nodes:
                     model.add(use[net, node] == 1)
-                    fixed[node] = net
                 for index in problem.stub_edges(term):
                     model.add(edge_var[net, index] == 1)
 

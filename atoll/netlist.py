@@ -123,11 +123,14 @@ def _device(words, where):
             raise SchematicError(f"{where}: {name} has the parameter {key}, which the generator does not draw")
     if params.get("ng", "1") != "1" or params.get("m", "1") != "1":
         raise SchematicError(f"{where}: {name} has more than one finger, which the generator does not draw")
+    width, length = _value(params["w"], where), _value(params["l"], where)
+    if width <= 0 or length <= 0:
+        raise SchematicError(f"{where}: {name} has no width or no length")
     side = MODELS[model]
     expected_body = "VSS" if side == "n" else "VDD"
     if body != expected_body:
         raise SchematicError(f"{where}: {name} has its body on {body}; a row cell's body is {expected_body}")
     return Device(
         name=name, side=side, drain=drain, gate=gate, source=source, body=body,
-        width=_value(params["w"], where), length=_value(params["l"], where),
+        width=width, length=length,
     )

@@ -1,5 +1,6 @@
 """Transistor placement"""
 
+import math
 from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
@@ -269,13 +270,11 @@ class Geometry:
 def locate(placement, template, cell_name="", extra_sites=0):
     """x of every gate, source/drain region and diffusion, and the cell width in whole sites."""
     t = template
-    table = pitch_table(t)
     columns = placement.columns
     if not columns:
         return Geometry(width=0.0, gates=[], regions=[], diffusion=[])
     # Contacts beside a gate sit where the longer gate needs them, so P and N contacts line up
     reach = max(t.length.values()) / 2 + t.cont_to_gate + t.cont / 2
-    end = {s: reach for s in "np"}
     margin = t.act_space / 2 + t.cont_in_act + t.cont / 2
 
     # Gate x from the pitches, first gate as far left as the ends allow
@@ -287,11 +286,11 @@ def locate(placement, template, cell_name="", extra_sites=0):
     for c, column in enumerate(columns):
         for s, slot in column.items():
             if slot is not None:
-                first = max(first, margin + end[s] - offsets[c])
-                last = max(last, offsets[c] + end[s] + margin)
+                first = max(first, margin + reach - offsets[c])
+                last = max(last, offsets[c] + reach + margin)
     used = first + last
-    sites = max(1, -(-round(used / t.site_width, 6) // 1))
-    width = round((int(sites) + extra_sites) * t.site_width, 4)
+    sites = max(1, math.ceil(round(used / t.site_width, 6)))
+    width = round((sites + extra_sites) * t.site_width, 4)
     shift = snap(first + (width - used) / 2)
     xs = [round(shift + o, 4) for o in offsets]
 
@@ -315,7 +314,7 @@ def locate(placement, template, cell_name="", extra_sites=0):
                 if columns[c - 1][s].device.width < slot.device.width:
                     left = min(left, snap(xs[c] - half - t.act_extension))
             else:
-                contact = snap(xs[c] - end[s])
+                contact = snap(xs[c] - reach)
                 regions.append(Region(s, slot.left, contact, True, slot.device.width))
                 left = round(contact - t.cont / 2 - t.cont_in_act, 4)
             if join_right in ("share", "bare"):
@@ -326,12 +325,10 @@ def locate(placement, template, cell_name="", extra_sites=0):
                 other = columns[c + 1][s].device.width
                 regions.append(Region(s, slot.right, middle, join_right == "share", min(slot.device.width, other)))
             else:
-                contact = snap(xs[c] + end[s])
+                contact = snap(xs[c] + reach)
                 regions.append(Region(s, slot.right, contact, True, slot.device.width))
                 right = round(contact + t.cont / 2 + t.cont_in_act, 4)
             diffusion.append((s, left, right, slot.device.width))
-            if half <= 0:
-                raise PlaceError(f"{cell_name}: a device has no length")
     return Geometry(width=width, gates=gates, regions=regions, diffusion=diffusion)
 
 

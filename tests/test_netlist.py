@@ -59,3 +59,8 @@ def test_schematic_of_binary_bytes_fails_with_its_path(tmp_path):
     with pytest.raises(netlist.SchematicError) as error:
         netlist.read(path)
     assert str(error.value).startswith(f"{path}: ")
+
+
+def test_zero_length_fails_naming_the_device():
+    path = CASES / "zero_length.spice"
+    assert read_error("zero_length.spice") == f"{path}:3: XMN0 has no width or no length"

@@ -30,7 +30,7 @@ def generate(spice, template, out_dir, route_limit=route.TIME_LIMIT):
         placement = place.place(cell, template)
         failure = None
         for extra in range(WIDEN_TRIES + 1):
-            geometry = place.locate(placement, template, cell.name, extra_sites=extra)
+            geometry = place.locate(placement, template, extra_sites=extra)
             try:
                 routing = route.route(cell.name, geometry, template, cell.ports, time_limit=route_limit)
                 break

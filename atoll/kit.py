@@ -43,13 +43,17 @@ class Kit:
         return self.layers[name]
 
 
-def _read_rules(path):
+def _read_text(path, what):
     try:
-        text = path.read_text()
+        return path.read_text()
     except OSError as error:
-        raise KitError(f"cannot read rule file {path}: {error.strerror}") from None
+        raise KitError(f"cannot read {what} {path}: {error.strerror}") from None
     except UnicodeDecodeError:
-        raise KitError(f"rule file {path} is garbled: not text") from None
+        raise KitError(f"{what} {path} is garbled: not text") from None
+
+
+def _read_rules(path):
+    text = _read_text(path, "rule file")
     try:
         rules = json.loads(text)["drc_rules"]
     except (ValueError, KeyError, TypeError) as error:
@@ -60,12 +64,7 @@ def _read_rules(path):
 
 
 def _read_layers(path):
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise KitError(f"cannot read layer map {path}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise KitError(f"layer map {path} is garbled: not text") from None
+    text = _read_text(path, "layer map")
     layers = {}
     for block in re.findall(r"<properties>(.*?)</properties>", text, re.S):
         name = re.search(r"<name>([^<]*)</name>", block)
@@ -78,12 +77,7 @@ def _read_layers(path):
 
 
 def _read_tracks(path):
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise KitError(f"cannot read technology LEF {path}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise KitError(f"technology LEF {path} is garbled: not text") from None
+    text = _read_text(path, "technology LEF")
     tracks = {}
     for layer in ("Metal1", "Metal2"):
         block = re.search(rf"^LAYER {layer}\b(.*?)^END {layer}\b", text, re.S | re.M)

@@ -29,7 +29,6 @@ def picture(gds, command):
     layout.read(str(gds))
     cell = layout.top_cell()
     bbox = cell.dbbox()
-    height = layout.dbu * cell.bbox().height()
     margin = 0.3
     left, top = bbox.left - margin, bbox.top + margin
     width_px = round((bbox.width() + 2 * margin) * SCALE)

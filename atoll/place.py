@@ -267,7 +267,7 @@ class Geometry:
     diffusion: list  # rectangles (side, x1, x2, width)
 
 
-def locate(placement, template, cell_name="", extra_sites=0):
+def locate(placement, template, extra_sites=0):
     """x of every gate, source/drain region and diffusion, and the cell width in whole sites."""
     t = template
     columns = placement.columns

@@ -14,7 +14,7 @@ PLACE_LIMIT = 2.0
 def locate(tech):
     cell = netlist.read(CASE)
     placement = place.place(cell, tech, time_limit=PLACE_LIMIT)
-    return cell, place.locate(placement, tech, cell.name)
+    return cell, place.locate(placement, tech)
 
 
 def test_c2_gated_routes_every_net_at_12_tracks(tech, count_pieces):

@@ -11,7 +11,7 @@ CASES = ROOT / "tests" / "cases"
 def placed(path, tech):
     cell = netlist.read(path)
     placement = place.place(cell, tech)
-    return placement, place.locate(placement, tech, cell.name)
+    return placement, place.locate(placement, tech)
 
 
 def shared(placement):

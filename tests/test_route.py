@@ -18,7 +18,7 @@ NETS = {
 def routed(request, tech):
     cell = netlist.read(ROOT / "cells" / f"{request.param}.spice")
     placement = place.place(cell, tech)
-    geometry = place.locate(placement, tech, cell.name)
+    geometry = place.locate(placement, tech)
     return cell, geometry, route.route(cell.name, geometry, tech, cell.ports)
 
 

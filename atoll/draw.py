@@ -193,8 +193,8 @@ def ties(drawing, width):
     pitch = t.cont + t.cont_space
     x = width / 2
     for y in (0.0, t.height):
+        # One contact on a site edge, so that taps in a mirrored row never merge contacts into a bar
         drawing.add("Activ.drawing", box(x - pitch / 2 - half, y - half, x + pitch / 2 + half, y + half))
-        for dx in (-pitch / 2, pitch / 2):
-            drawing.add("Cont.drawing", centred(x + dx, y, t.cont, t.cont))
+        drawing.add("Cont.drawing", centred(x, y, t.cont, t.cont))
     implant = half + t.psd_tie_enclose
     drawing.add("pSD.drawing", box(-t.tgo_enclose, -implant, width + t.tgo_enclose, implant))

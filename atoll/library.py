@@ -16,6 +16,8 @@ class Entry:
 CELLS = [
     Entry("atoll_inv_1", "Y = !A", {"A": "input", "Y": "output"}),
     Entry("atoll_buf_1", "Y = A", {"A": "input", "Y": "output"}),
+    Entry("atoll_tinv_1", "Y = !A when EN, else high impedance", {"A": "input", "EN": "input", "Y": "output"}),
+    Entry("atoll_c2_1", "Q = C(A, B)", {"A": "input", "B": "input", "Q": "output"}),
     Entry("atoll_tiehi_1", "HI = 1", {"HI": "output"}),
     Entry("atoll_tielo_1", "LO = 0", {"LO": "output"}),
     Entry("atoll_tap_1", "substrate and NWell ties", kind="tap", sites=2),

@@ -199,6 +199,10 @@ class Problem:
 
     def allowed(self, net, node):
         layer, c, k = node
+
+        # A rail runs the whole width, whatever its net's window
+        if layer == "m1" and (k, net) in ((0, "VSS"), (self.top, "VDD")):
+            return True
         low, high = self.window[net]
         if not low <= c <= high:
             return False

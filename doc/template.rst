@@ -112,8 +112,10 @@ Tap and fill cells
 ------------------
 
 ``atoll_tap_1`` is two sites wide. It ties the substrate under VSS and the NWell under VDD, each
-with a 0.64 um by 0.30 um Activ and two contacts under the rail. Its ThickGateOx, NWell and
-substrate-tie implant reach 0.27 um past its sides, so the tap can end a row. Cells carry no ties,
+with a 0.64 um by 0.30 um Activ and one contact under the rail. The contact sits on a site edge,
+so taps in mirrored rows, shifted by any number of sites, never merge their contacts into a bar.
+Its ThickGateOx, NWell and substrate-tie implant reach 0.27 um past its sides, so the tap can end
+a row. Cells carry no ties,
 so a block needs a tap within the 20 um of the latch-up rules LU.a and LU.b of every diffusion.
 
 The fill cells ``atoll_fill_1``, ``atoll_fill_2`` and ``atoll_fill_4`` hold no devices. Like every

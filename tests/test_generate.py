@@ -41,3 +41,16 @@ def test_cell_that_routes_once_widened_keeps_the_wider_width(tech, tmp_path, mon
     assert widths == [1.92, 2.4]
     assert (result["width"], result["sites"]) == (2.4, 5)
     assert (tmp_path / "atoll_inv_1.gds").stat().st_size > 0
+
+
+def test_tap_contacts_sit_on_site_edges_so_mirrored_rows_never_merge_them(tech, tmp_path):
+    import klayout.db as db
+
+    generate.generate(CELLS / "atoll_tap_1.spice", tech, tmp_path)
+    layout = db.Layout()
+    layout.read(str(tmp_path / "atoll_tap_1.gds"))
+    layer = layout.find_layer(*tech.kit.layer("Cont.drawing"))
+    contacts = [shape.box for shape in layout.top_cell().shapes(layer).each()]
+    centres = sorted((round(b.center().x * layout.dbu, 3), round(b.center().y * layout.dbu, 3)) for b in contacts)
+    assert centres == [(0.48, 0.0), (0.48, tech.height)]
+

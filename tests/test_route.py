@@ -11,6 +11,8 @@ ROOT = Path(__file__).resolve().parents[1]
 NETS = {
     "atoll_inv_1": ["A", "VDD", "VSS", "Y"],
     "atoll_buf_1": ["A", "VDD", "VSS", "Y", "n1"],
+    # Its VDD contacts lie at one end, far from part of the rail
+    "atoll_tinv_1": ["A", "EN", "ENB", "VDD", "VSS", "Y"],
 }
 
 
@@ -59,8 +61,9 @@ def test_real_cell_reaches_every_gate_and_contact(routed, tech):
 def test_real_cell_has_a_pin_run_on_a_metal2_track_for_every_signal_port(routed):
     cell, _, routing = routed
     xs = routing.grid.xs
-    assert sorted(routing.pins) == ["A", "Y"]
-    for port in ("A", "Y"):
+    signals = sorted(port for port in cell.ports if port not in ("VDD", "VSS"))
+    assert sorted(routing.pins) == signals
+    for port in signals:
         runs = routing.pins[port]
         assert len(runs) >= 1, port
         for (c1, k1), (c2, k2) in runs:

@@ -1,0 +1,81 @@
+Keeper bench of the gated-keeper C-element
+
+* Supply and input edges
+* slew is the slowest input slew of the Liberty tables (20 % to 80 %), ramp the whole straight edge
+.param slew=2.5n ramp={slew/0.6} half={ramp/2}
+.param cload=20f window=5n hold=10n start=0.3
+vsupply vdd 0 {vdd}
+
+* Write: X rises and falls with B last, then with A last
+va a 0 pwl(0 0 2n 0 {2n+ramp} {vdd} 32n {vdd} {32n+ramp} 0 52n 0 {52n+ramp} {vdd} 62n {vdd} {62n+ramp} 0)
+vb b 0 pwl(0 0 12n 0 {12n+ramp} {vdd} 22n {vdd} {22n+ramp} 0 42n 0 {42n+ramp} {vdd} 72n {vdd} {72n+ramp} 0)
+x1 a b q1 vdd 0 atoll_c2_1
+cq1 q1 0 {cload}
+
+* Hold: inputs disagree, X starts 30 % of the supply from its stored rail
+x2 vdd 0 q2 vdd 0 atoll_c2_1
+x3 vdd 0 q3 vdd 0 atoll_c2_1
+x4 0 vdd q4 vdd 0 atoll_c2_1
+x5 0 vdd q5 vdd 0 atoll_c2_1
+.ic v(x2.X)={(1-start)*vdd} v(x3.X)={start*vdd} v(x4.X)={(1-start)*vdd} v(x5.X)={start*vdd}
+
+* Trip: a source forces X of x2 and x4 to a fraction of the supply, through a resistor that opens for the transient
+vfraction fraction 0 dc 0
+eforce2 f2 0 fraction 0 {vdd}
+eforce4 f4 0 fraction 0 {vdd}
+rforce2 f2 m2 1m
+rforce4 f4 m4 1m
+vforce2 x2.X m2 0
+vforce4 x4.X m4 0
+
+.tran 50p 82n
+
+* Written: X within 10 % of its new rail 5 ns after the last input's half-supply point
+.meas tran x_up_b find v(x1.X) at={12n+half+window}
+.meas tran x_down_a find v(x1.X) at={32n+half+window}
+.meas tran x_up_a find v(x1.X) at={52n+half+window}
+.meas tran x_down_b find v(x1.X) at={72n+half+window}
+.meas tran written param='(x_up_b > 0.9*vdd) * (x_down_a < 0.1*vdd) * (x_up_a > 0.9*vdd) * (x_down_b < 0.1*vdd)'
+
+* Write delay: last input edge to X at half the supply, the slowest of the four
+.meas tran up_b trig v(b) val={vdd/2} rise=1 targ v(x1.X) val={vdd/2} rise=1
+.meas tran down_a trig v(a) val={vdd/2} fall=1 targ v(x1.X) val={vdd/2} fall=1
+.meas tran up_a trig v(a) val={vdd/2} rise=2 targ v(x1.X) val={vdd/2} rise=2
+.meas tran down_b trig v(b) val={vdd/2} fall=2 targ v(x1.X) val={vdd/2} fall=2
+.meas tran write_ns param='max(max(up_b, down_a), max(up_a, down_b)) * 1e9'
+
+* Held: X back within 10 % of its stored rail after 10 ns
+.meas tran x2_end find v(x2.X) at={hold}
+.meas tran x3_end find v(x3.X) at={hold}
+.meas tran x4_end find v(x4.X) at={hold}
+.meas tran x5_end find v(x5.X) at={hold}
+.meas tran held param='(x2_end > 0.9*vdd) * (x3_end < 0.1*vdd) * (x4_end > 0.9*vdd) * (x5_end < 0.1*vdd)'
+
+* Trip: the forced X at which the current that the cell drives into X turns from sinking to sourcing
+* The control section runs before the transient, so the forcing resistors are opened last.
+* Only a rising crossing is a keeper's metastable point; leakage alone crosses falling, towards a
+* point that it holds. Without a rising crossing nothing restores X, and the trip stays 0.
+.control
+dc vfraction 0 1 0.005
+let trip_ab = 0
+let trip_ba = 0
+meas dc trip_ab when i(vforce2)=0 rise=1 from=0.02 to=0.98
+meas dc trip_ba when i(vforce4)=0 rise=1 from=0.02 to=0.98
+let low = trip_ab
+let high = trip_ab
+if trip_ba < low
+  let low = trip_ba
+end
+if trip_ba > high
+  let high = trip_ba
+end
+let hold_trip = low
+if 1 - high < low
+  let hold_trip = 1 - high
+end
+print hold_trip
+alter rforce2 = 1e12
+alter rforce4 = 1e12
+.endc
+
+.end

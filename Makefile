@@ -5,7 +5,7 @@ VENV := .venv/requirements.txt
 JOBS ?= $(shell nproc)
 CONFIG := signoff/atoll.toml
 
-.PHONY: all build cells views check test signoff clean
+.PHONY: all build cells views check test signoff mismatch clean
 .NOTPARALLEL:
 
 all: build
@@ -35,6 +35,10 @@ test: $(VENV)
 
 signoff:
 	@start=$$(date +%s); signoff run $(CONFIG) -j $(JOBS) && echo "==== signoff run: $$(( $$(date +%s) - start )) s"
+
+# Write the mismatch report from the last signoff run
+mismatch: $(VENV)
+	$(PY) -m atoll.mismatch
 
 clean:
 	rm -rf build .pytest_cache

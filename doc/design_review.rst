@@ -5,13 +5,15 @@ Design review
 This table is the project's record of the findings of *Design review of the
 ATOLL plan* and of what covers each of them. Each finding has one row, with the
 failing case, its severity, the fix that *ATOLL architecture* now contains and
-the test or run that covers it. The part now landing contains the row template,
-the layout generator and the simple cells (inverter, buffer, tie cells, tap and
-fill), which CI takes through signoff's drc, abutment, lvs, pex, lef and
-original checks. Because no other part is built yet, the last column of most
-rows names the part whose landing will cover the finding. Parts of the plan
-that are not built yet are rows of ``signoff/pending``, which CI prints at the
-end of its run.
+the test or run that covers it. The row template, the layout generator, the
+simple cells (inverter, buffer, tie cells, tap and fill), the tri-state
+inverter ``atoll_tinv_1`` and the gated-keeper C-element ``atoll_c2_1`` are
+built, and CI takes them through signoff's drc, abutment, lvs, pex, lef and
+original checks. The ``keeper_gated`` bench and the ``cut_keeper_enable`` fault
+are built with the C-element. Where a finding waits for a part that is not
+built yet, the last column names that part. Parts of the plan that are not
+built yet are rows of ``signoff/pending``, which CI prints at the end of its
+run.
 
 Findings
 ========
@@ -33,19 +35,21 @@ Findings
        all keeper rows would stop with an error and the planted fault could
        not be caught.
      - high
-     - Each bench prints ``write_ns`` and ``hold_level`` beside its flags.
-       Each flag is taken from a value at a fixed time, and a miss then prints
-       0 instead of voiding the run.
-     - The ``keeper_gated`` bench, with the gated-keeper C-element
-       (``atoll_c2_1``), and the ``keeper_weak`` bench, with ``atoll_c2w_1``.
+     - Each bench prints ``write_ns`` and ``hold_trip`` (finding 14) beside
+       its flags. Each flag is taken from a value at a fixed time, and a miss
+       then prints 0 instead of voiding the run.
+     - Covered for ``atoll_c2_1``: ``keeper_gated`` prints ``written``,
+       ``held``, ``write_ns`` and ``hold_trip``, and the planted fault gives
+       ``held`` = 0 at every corner without voiding a run. The
+       ``keeper_weak`` bench comes with ``atoll_c2w_1``.
    * - 2
      - One keeper deck for both variants
      - While ``atoll_c2w_1`` is not drawn, a shared deck fails the gated rows
        as well, and ``cut_keeper_enable`` fails even without its patch.
      - high
      - Separate benches, ``keeper_gated`` and ``keeper_weak``.
-     - The ``keeper_gated`` bench, with the gated-keeper C-element, which
-       lands before ``atoll_c2w_1`` is drawn.
+     - Covered: ``keeper_gated`` is a bench of its own, and its rows pass
+       while ``atoll_c2w_1`` is not drawn.
    * - 3
      - ``cut_keeper_enable`` aimed at the write
      - With its gating devices tied off, the gated keeper opposes nothing and
@@ -54,8 +58,9 @@ Findings
      - high
      - The fault names ``spec:gated_held`` alone, and its build regenerates
        only ``atoll_c2_1``.
-     - The ``cut_keeper_enable`` fault, with the gated-keeper C-element and
-       its bench.
+     - Covered: ``[[fault]] cut_keeper_enable`` ties the gate of each
+       gating device to its own source, rebuilds only ``atoll_c2_1`` and must
+       fail ``spec:gated_held``. signoff's faults check catches it.
    * - 4
      - Mutex figure names
      - A figure printed as ``mutex_both_granted`` is read as
@@ -73,18 +78,22 @@ Findings
      - medium
      - Each figure has a row without samples, which runs at all five corners,
        beside its sampled row at tt.
-     - The corner rows of the keeper and mutex benches, with the C-elements
-       and the mutex.
+     - Covered for the gated keeper: ``gated_written`` and ``gated_held``
+       run at tt, ss, ff, sf and fs. The weak keeper and the mutex follow
+       with their cells.
    * - 6
      - 100 samples say little
      - A keeper with a true miss rate of 1 % passes ``weak_written_yield``
        (min 0.99) with probability 0.74. A design 3 sigma from failure and one
        50 sigma away both print 1.00.
      - medium
-     - 3-sigma margin rows on ``write_ns`` and ``hold_level`` for both
+     - 3-sigma margin rows on ``write_ns`` and ``hold_trip`` for both
        keepers. The fraction rows remain for the mismatch report.
-     - The margin rows of ``keeper_gated`` and ``keeper_weak``, with the two
-       C-elements, and the mismatch report.
+     - Covered for the gated keeper: ``gated_write_margin`` and
+       ``gated_hold_margin`` over 100 samples, and ``doc/mismatch.rst``,
+       written by ``python -m atoll.mismatch`` from signoff's report, which
+       lists the fractions, the margins and every sample that missed. The
+       weak keeper follows with ``atoll_c2w_1``.
    * - 7
      - Latch controller power-up
      - With Rin and Aout low, both (Ain, Rout) = (0, 0) and (0, 1) are stable.
@@ -134,8 +143,8 @@ Findings
      - high
      - Disable arcs carry transition tables, and the project compares the
        disable delay at one point with a second simulation.
-     - The tri-state inverter ``atoll_tinv_1``, with the characterisation
-       work.
+     - ``atoll_tinv_1`` is drawn and passes the drawn checks. The disable
+       arc and its second simulation come with the characterisation work.
    * - 12
      - Tap spacing
      - ``tapcell -distance`` is a checkerboard distance. One tap every 40 um
@@ -195,8 +204,80 @@ the project's.
        ``atoll_c3_1`` and both state nodes of ``atoll_lctrl_1``, each testing
        every holding input state with both stored values and reporting the
        worst. The rule goes into the description of those cells, and the case
-       is a row of ``signoff/pending``. The project cannot edit the locked
-       limits file, so the rows will be rows of the project's configuration
-       (stretch rows or separate benches) unless the specification adds them.
+       is a row of ``signoff/pending``. The specification now holds these
+       rows (``ac2_held``, ``c3_held``, ``lctrl_held`` and their
+       ``hold_margin`` rows), and each is a pending row until its cell and
+       bench are built.
      - The second-release work on ``atoll_ac2_1``, ``atoll_c3_1`` and
        ``atoll_lctrl_1``, with their hold benches.
+
+Second round: reset and hold rows
+=================================
+
+The second round of *Design review of the ATOLL plan* reviewed the resettable
+C-element and the hold rows that the plan gained after the second review
+above. Its findings are numbered on from the first round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 9 25 18
+
+   * - \#
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - One resettable stage does not start a ring
+     - In a six-stage ring with stage 0 an ``atoll_c2r_1`` and stages 1 to 5
+       ``atoll_c2_1``, the power-up states 00000 and 10101 of the free stages
+       settle into dead states, and the other 30 split between two states
+       with different token counts. The wrapped reset-to-1 stage deadlocks
+       from 11111 and 01010.
+     - medium
+     - Every ring stage is an ``atoll_c2r_1``, token stages wrapped in
+       inverters to reset to 1. ``atoll_c2_1`` sits outside the ring and joins
+       two empty stages that both read 0 during reset.
+     - Not built yet. The resettable C-element ``atoll_c2r_1`` and the ring of
+       the test block follow this part.
+   * - 14
+     - Hold-margin rows were flags in disguise
+     - A restored level is 0.99995 for every start distance up to the trip
+       and about 0 beyond it, so a 3-sigma row on it passes exactly when no
+       sample flips, and a stored-low worst case prints one value in every
+       sample.
+     - medium
+     - Every hold-margin row judges ``hold_trip``, the largest start distance
+       from which the node is still restored, found by a DC sweep and checked
+       once against a bisection of transients, at 3 sigma with min 0.30 of
+       VDD.
+     - Covered for ``atoll_c2_1``: ``keeper_gated`` finds ``hold_trip`` as
+       the rising zero crossing of the current that the cell drives into a
+       forced X, in both holding states, and ``gated_hold_margin`` judges it
+       at 3 sigma. ``python -m atoll.crosscheck`` (run by pytest) compares it
+       at tt with a bisection of 10 ns transients on the ``.ic`` start
+       distance, within 0.01 of VDD. The other hold rows follow with their
+       cells.
+   * - 15
+     - Delay margins could not catch seconds
+     - With min 0 and max 2.5 ns, a ``write_ns`` printed in seconds
+       (6.5e-10) passes, because signoff checks unit prefixes only against a
+       one-sided limit.
+     - medium
+     - ``gated_write_margin``, ``weak_write_margin`` and
+       ``c2r_reset_margin`` have min 0.05 ns.
+     - Covered for ``gated_write_margin``, whose locked min of 0.05 ns
+       ``keeper_gated`` meets with ``write_ns`` in nanoseconds.
+       ``python -m atoll.crosscheck`` compares ``write_ns`` with a plain
+       transient of its own. The other two rows follow with their cells.
+   * - 16
+     - Reset release checked only where nothing moves
+     - Releasing RESET_B with A = B = 0 leaves X low even without a keeper.
+       With A = B = 1, Q must rise on the RESET_B edge, and with A and B
+       unequal the keeper takes over from the stack.
+     - low
+     - Rows ``c2r_released`` and ``lctrl_released`` release RESET_B in every
+       input state, and the Liberty of ``atoll_c2r_1`` has RESET_B to Q arcs.
+     - Not built yet. The ``c2r`` bench comes with ``atoll_c2r_1``, and the
+       arcs with the characterisation work.

@@ -16,15 +16,16 @@ Cell names begin with `atoll_`. Every cell also has the supply pins VDD and VSS.
 | `atoll_tielo_1` | LO | 0 through a gate-protecting device | first release, drawn |
 | `atoll_tap_1` | none | substrate and NWell ties, row end | first release, drawn |
 | `atoll_fill_1`, `atoll_fill_2`, `atoll_fill_4` | none | filler without devices | first release, drawn |
-| `atoll_tinv_1` | A, EN, Y | Y = !A when EN is asserted, else high impedance | first release, drawn next |
-| `atoll_c2_1` | A, B, Q | Q = C(A, B) with a gated keeper | first release, drawn next |
+| `atoll_tinv_1` | A, EN, Y | Y = !A when EN is asserted, else high impedance | first release, drawn |
+| `atoll_c2_1` | A, B, Q | Q = C(A, B) with a gated keeper | first release, drawn |
+| `atoll_c2r_1` | A, B, RESET_B, Q | Q = C(A, B) with a gated keeper, cleared while RESET_B is low | first release, drawn next |
 | `atoll_c2w_1` | A, B, Q | Q = C(A, B) with a weak keeper | second release |
 | `atoll_ac2_1` | A, B, Q | Q rises when A and B are 1 and falls when A is 0 | second release |
 | `atoll_c3_1` | A, B, C, Q | Q = C(A, B, C) | second release |
 | `atoll_mutex_1` | R1, R2, G1, G2 | mutual exclusion with a metastability filter | second release |
 | `atoll_lctrl_1` | Rin, Ain, Rout, Aout, Lt, RESET_B | four-phase latch controller with reset | second release |
 
-Two cases from a second review of the plan add to this table. A resettable C-element `atoll_c2r_1` (A, B, RESET_B, Q), cleared by an active-low RESET_B, comes with the C-element, so that a Muller ring starts in a known state. Every sequential cell gets a hold bench that tests each input state that holds, with both stored values, and reports the worst. `doc/design_review.rst` gives both cases.
+Two cases from a second review of the plan shaped this table. The resettable C-element `atoll_c2r_1`, cleared by an active-low RESET_B, lets a Muller ring start in a known state. Every sequential cell gets a hold bench that tests each input state that holds, with both stored values, and reports the worst. `doc/design_review.rst` gives both cases.
 
 The second-release cells are drawn after the first release routes in the test block. The row is 5.04 um high on the site `atoll_site` (0.48 um by 5.04 um), and `doc/template.rst` gives every template value with the rule that sets it. The row template is tapless. Cells carry no well ties, so a row needs `atoll_tap_1` at the spacing that the latch-up rules allow, and the tap also ends the row.
 
@@ -64,6 +65,7 @@ make check
 | `test` | pytest on `tests/` |
 | `signoff` | `signoff run signoff/atoll.toml` |
 | `check` | `test`, then `signoff` |
+| `mismatch` | writes `doc/mismatch.rst` from the report of the last signoff run |
 | `clean` | removes `build/` and the Python caches, and keeps `.venv` |
 
 `.ci/run` is the script that CI runs. It installs the missing system packages, checks that the tools above are present, then runs `make` and `make check`, and prints the time of each stage. You can run it on your own machine with `bash .ci/run`.
@@ -71,6 +73,8 @@ make check
 ## Sign-off
 
 The last line that `signoff` prints is the verdict. Only SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, and `make check` then exits with status 0. SIGNOFF FAIL and SIGNOFF ERROR make `make check` fail. The logs and `report.json` of the last run are in `build/signoff/atoll/`.
+
+The keeper bench `benches/keeper_gated.sp` runs on the extracted `atoll_c2_1` at all five corners and over 100 mismatch samples at tt. After a signoff run, `make mismatch` writes the fractions of samples written and held, the 3-sigma margins and every sample that missed into `doc/mismatch.rst`. The test `tests/test_crosscheck.py` compares the bench's `write_ns` and `hold_trip` at tt with a second simulation of the same netlist (`python -m atoll.crosscheck`).
 
 `signoff/atoll.toml` tells signoff where the views of each cell are. It includes `signoff/atoll.limits.toml`, which holds the kind, the kit, the corners, the cell list and the bench limits. That file is a locked copy of the project's specification and must not be edited, because signoff's `lock` check compares it byte for byte with the specification.
 
@@ -82,7 +86,7 @@ Every open item is a row of `signoff/pending`, with a key and a reason of a few 
 
 | Path | Holds |
 |---|---|
-| `atoll/` | the Python package: kit, template, netlist, place, route, draw, lef, generate, build, picture (characterise, liberty, verilog and effort come with later work) |
+| `atoll/` | the Python package: kit, template, netlist, place, route, draw, lef, generate, build, picture, the mismatch report (mismatch) and the second simulation of the keeper bench (crosscheck); characterise, liberty, verilog and effort come with later work |
 | `cells/` | the schematics, written directly in SPICE |
 | `lef/`, `lib/`, `verilog/` | committed views |
 | `benches/` | signoff benches |

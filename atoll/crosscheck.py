@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import multiprocessing
 import os
 import re
 import shutil
@@ -9,7 +10,6 @@ import subprocess
 import sys
 import time
 from dataclasses import dataclass
-from multiprocessing import get_context
 from pathlib import Path
 
 import numpy as np
@@ -419,11 +419,11 @@ def compare(bench, delays, trips):
 
 
 def table(rows):
-    lines = [f"{'figure':<14}{'unit':<6}{'bench':>10}{'second':>10}{'difference':>12}{'limit':>9}  verdict"]
+    lines = [f"{'figure':<14}{'unit':<6}{'bench':>10}{'second':>10}{'difference':>12}{'limit':>10}  verdict"]
     for row in rows:
         verdict = "agrees" if row.agrees else "DISAGREES"
-        lines.append(f"{row.figure:<14}{row.unit:<6}{row.bench:>10.4f}{row.second:>10.4f}"
-                     f"{row.difference:>+12.4f}{row.limit:>9.4f}  {verdict}")
+        lines.append(f"{row.figure:<14}{row.unit:<6}{row.bench:>10.5f}{row.second:>10.5f}"
+                     f"{row.difference:>+12.5f}{row.limit:>10.5f}  {verdict}")
     return "\n".join(lines)
 
 
@@ -455,6 +455,18 @@ def run_signoff(arguments, product, timeout):
         raise CrosscheckError(f"{' '.join(command)} did not write {product}")
 
 
+def _wait(result, count, jobs):
+    """A pool's result, waiting no longer than its runs' own time-outs allow.
+
+    A worker that dies before it starts a run is replaced without end, so an unbounded wait could hang.
+    """
+    seconds = TIMEOUT["ngspice"] * (math.ceil(count / jobs) + 1)
+    try:
+        return result.get(seconds)
+    except multiprocessing.TimeoutError:
+        raise CrosscheckError(f"the process pool gave no result in {seconds} s") from None
+
+
 def second_simulation(netlist, work, jobs):
     """Write delays and trip distances of the netlist, on a pool of single-thread ngspice processes."""
     root = kit_root()
@@ -465,7 +477,7 @@ def second_simulation(netlist, work, jobs):
     points = max(1, jobs // len(CASES))
     print(f"second simulation on {jobs} processes, {points} point(s) for each hold case a round", flush=True)
 
-    with get_context("spawn").Pool(jobs) as pool:
+    with multiprocessing.get_context("spawn").Pool(jobs) as pool:
         write = pool.apply_async(_job, [("write", str(work / "write"), write_deck(root, netlist), init,
                                          ["v(a)", "v(b)", "v(x1.x)"], WRITE_STOP)])
 
@@ -476,14 +488,14 @@ def second_simulation(netlist, work, jobs):
                 deck = hold_deck(root, netlist, state, stored, distance)
                 tasks.append((name, str(work / name), deck, init, ["v(x1.x)"], HOLD))
             ends = []
-            for name, wave, error in pool.map(_job, tasks):
+            for name, wave, error in _wait(pool.map_async(_job, tasks), len(tasks), jobs):
                 if error:
                     raise CrosscheckError(f"{name}: {error}")
                 ends.append(float(wave["v(x1.x)"][-1]))
             return ends
 
         trips = search(evaluate, points)
-        name, wave, error = write.get()
+        name, wave, error = _wait(write, 1, jobs)
         if error:
             raise CrosscheckError(f"{name}: {error}")
     delays = write_delays(wave)

@@ -1,0 +1,239 @@
+=====
+Cells
+=====
+
+This guide gives the circuit of each ATOLL cell with logic, the size of every device and the reason
+for it. The schematic in ``cells/<cell>.spice`` is the source of each layout and the LVS reference.
+Every device is a thick-oxide ``sg13_hv_nmos`` or ``sg13_hv_pmos`` at the rated 3.3 V lengths,
+0.60 um for NMOS and 0.50 um for PMOS. The template limits a device to 1.0 um (N) and 1.5 um (P) of
+width, and 0.50 um is the narrowest width that the library uses.
+
+Widths are in sites of 0.48 um. The layouts are made by ``make`` and the pictures by
+``python -m atoll.picture <cell>``. In the pictures Activ is green, GatPoly red, Metal1 blue, Via1
+white and Metal2 purple.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 40 20
+
+   * - Cell
+     - Pins
+     - Function
+     - Width (sites)
+   * - ``atoll_inv_1``
+     - A, Y
+     - Y = !A
+     - 4
+   * - ``atoll_buf_1``
+     - A, Y
+     - Y = A
+     - 6
+   * - ``atoll_tinv_1``
+     - A, EN, Y
+     - Y = !A while EN is high, else high impedance
+     - 9
+   * - ``atoll_c2_1``
+     - A, B, Q
+     - Q = C(A, B), gated keeper
+     - 22
+   * - ``atoll_tiehi_1``
+     - HI
+     - HI = 1
+     - 4
+   * - ``atoll_tielo_1``
+     - LO
+     - LO = 0
+     - 4
+
+C(A, B) rises when A and B are both 1, falls when both are 0, and holds its value otherwise.
+
+Inverter and buffer
+===================
+
+``atoll_inv_1`` is a 0.74 um NMOS and a 1.50 um PMOS. The PMOS is the widest that the template
+allows, and the NMOS is about half of it, which balances the rise and fall times of the
+thick-oxide devices. ``atoll_buf_1`` is a 0.50/1.00 um inverter that drives a copy of
+``atoll_inv_1``.
+
+Tri-state inverter
+==================
+
+.. figure:: atoll_tinv_1.svg
+   :width: 40%
+
+   ``atoll_tinv_1`` as generated.
+
+``atoll_tinv_1`` drives Y to the inverse of A while EN is high and leaves Y floating while EN is
+low. The cell makes ENB itself, so you connect only EN. Each side of the output is a stack of two
+devices. A drives the devices next to the rails and EN or ENB the devices next to Y, as in the
+clocked inverter of the C2MOS lecture. When EN falls, the devices next to Y turn off first, and A
+can then change without moving charge onto Y.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 14 46
+
+   * - Device
+     - Connection
+     - W/L (um)
+     - Reason
+   * - XMNE, XMPE
+     - EN to ENB
+     - 0.50/0.60, 1.00/0.50
+     - ENB drives one PMOS gate, so the smallest inverter of the library is enough
+   * - XMN0, XMN1
+     - A and EN, pull-down stack
+     - 1.00/0.60
+     - the widest N diffusion of the template, so the stack pulls down about as hard as a 0.50 um
+       single device, two thirds of ``atoll_inv_1``
+   * - XMP0, XMP1
+     - A and ENB, pull-up stack
+     - 1.50/0.50
+     - the widest P diffusion of the template, so the stack pulls up about half as hard as
+       ``atoll_inv_1``
+
+The cell is weaker than ``atoll_inv_1`` because each side has two devices in series and the
+template cannot make them wider. It is meant for a bus with a few loads. A stronger drive needs
+a second drive strength with folded devices.
+
+C-element with gated keeper
+===========================
+
+.. figure:: atoll_c2_1.svg
+   :width: 90%
+
+   ``atoll_c2_1`` as generated.
+
+``atoll_c2_1`` is the static latch of the CMOS latch-design lecture with a clocked-inverter stack
+whose two inputs both act as the clock. Inverters isolate the inputs (AN, BN) and the output.
+The stack drives the storage node X, which rises when AN and BN are both low (A and B high) and
+falls when both are high. An inverter makes XN from X, and the output inverter drives Q from XN,
+so Q follows X and the output wire never loads the storage node.
+
+The keeper is a tri-state inverter from XN back to X. Each of its sides passes through two
+parallel devices, gated by AN and BN, next to X. When the stack pulls X up, AN and BN are both
+low and the keeper's pull-down side is off, and when it pulls X down both are high and the
+pull-up side is off. So the keeper never opposes a write. While the inputs disagree, one gating
+device on each side conducts and the keeper holds X at its rail.
+
+In both stacks the device gated by BN sits next to X. A stack's device next to its output should
+be the one whose gate changes last, as the C2MOS lecture orders its clocked inverter, so that the
+input that arrives first cannot share the charge of the inner node with X. Connect the input that
+usually arrives last to B.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 14 46
+
+   * - Device
+     - Connection
+     - W/L (um)
+     - Reason
+   * - XMNA, XMPA, XMNB, XMPB
+     - A to AN, B to BN
+     - 0.50/0.60, 1.00/0.50
+     - each drives one stack device on each side and two 0.50 um keeper gates, about the load of
+       one ``atoll_inv_1`` input
+   * - XMPS1, XMPS2
+     - AN and BN, pull-up stack onto X
+     - 1.50/0.50
+     - the widest P diffusion, because the stack alone writes X and sets the write delay
+   * - XMNS1, XMNS2
+     - AN and BN, pull-down stack onto X
+     - 1.00/0.60
+     - the widest N diffusion, for the same reason
+   * - XMNX, XMPX
+     - X to XN
+     - 0.50/0.60, 1.00/0.50
+     - the smallest inverter, so that X carries little gate load; XN drives the keeper and the
+       output inverter
+   * - XMPK, XMNK
+     - XN, keeper devices at the rails
+     - 0.50/0.50, 0.50/0.60
+     - the gated keeper never fights the stack, so it only has to restore a disturbed X and
+       outrun leakage, and the narrowest devices keep the load on X small
+   * - XMPKA, XMPKB, XMNKA, XMNKB
+     - AN and BN, keeper gating devices next to X
+     - 0.50/0.50, 0.50/0.60
+     - as above; rated lengths, because a longer keeper is needed only where a keeper must lose
+       a fight
+   * - XMNQ, XMPQ
+     - XN to Q
+     - 0.74/0.60, 1.50/0.50
+     - the sizes of ``atoll_inv_1``, so that Q drives like the library's inverter
+
+Keeper bench
+------------
+
+The bench ``benches/keeper_gated.sp`` runs on the extracted ``atoll_c2_1``. It writes X up and
+down with B last and then with A last, with inputs at the slowest slew of the Liberty tables
+(2.5 ns from 20 % to 80 %) and 20 fF on Q. ``written`` is 1 when X lies within 10 % of its new
+rail 5 ns after the last input crosses half the supply, and ``write_ns`` is the slowest of the
+four delays from that crossing to X at half the supply. In both holding states (A = 1 and B = 0,
+A = 0 and B = 1) and with both stored values, X starts 30 % of the supply from its rail, and
+``held`` is 1 when every such X is back within 10 % after 10 ns. For ``hold_trip``, a source forces
+X in each holding state and sweeps it across the supply. The point where the current that the cell
+drives into X turns from sinking to sourcing is the loop's metastable point, and the least
+distance of that point from either rail is the trip. Every flag is read at a fixed time, so a
+miss prints 0 and the run still gives its other figures.
+
+The table gives the figures of ``signoff run signoff/atoll.toml`` at commit 8eb240c. The limits
+are those of the specification (``gated_written``, ``gated_held``, ``gated_write_margin`` and
+``gated_hold_margin``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 16
+
+   * - Corner
+     - ``written``
+     - ``held``
+     - ``write_ns`` (ns)
+     - ``hold_trip`` (of VDD)
+   * - tt, 3.3 V, 25 C
+     - 1
+     - 1
+     - 0.730
+     - 0.474
+   * - ss, 3.0 V, 125 C
+     - 1
+     - 1
+     - 0.912
+     - 0.488
+   * - ff, 3.6 V, -40 C
+     - 1
+     - 1
+     - 0.626
+     - 0.466
+   * - sf, 3.0 V, 25 C
+     - 1
+     - 1
+     - 0.725
+     - 0.489
+   * - fs, 3.0 V, 25 C
+     - 1
+     - 1
+     - 0.834
+     - 0.459
+
+Over 100 mismatch samples at tt every sample is written and held. At 3 sigma ``write_ns`` lies
+between 0.703 and 0.758 ns (limits 0.05 and 2.5 ns) and ``hold_trip`` between 0.467 and 0.479 of
+VDD (limit at least 0.30). ``doc/mismatch.rst`` gives the fractions and margins of the same run.
+The test ``tests/test_crosscheck.py`` compares ``write_ns`` and ``hold_trip`` at tt with a plain
+transient and with a bisection of 10 ns transients on the start distance of X.
+
+Note that ``hold_trip`` is the crossing of a current, and a cell whose keeper is broken can still
+show a crossing where the leakage of its off devices balances. Such a crossing mostly falls
+instead of rising, and the bench takes only a rising one, but not always. With the planted fault
+``cut_keeper_enable``, which ties the gate of each gating device to its own source, one holding
+state at tt still gave a rising crossing at 0.225 of VDD on the schematic. ``held`` is therefore
+the figure that shows a missing keeper, and with that fault the bench prints ``held`` = 0 at
+every corner.
+
+Tie cells
+=========
+
+``atoll_tiehi_1`` gives 1 through a 1.00 um PMOS whose gate a diode-connected 0.50 um NMOS holds
+low, and ``atoll_tielo_1`` gives 0 through a 0.50 um NMOS whose gate a diode-connected 1.00 um
+PMOS holds high. A gate that needs a constant then connects to a tie cell's output, never straight
+to a rail.

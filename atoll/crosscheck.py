@@ -187,20 +187,18 @@ def _head(title, root, netlist):
     ]
 
 
+def _transient(step, stop, vectors):
+    return [".control", "set wr_singlescale", "set wr_vecnames", f"tran {step:g} {stop:g}",
+            f"wrdata data.txt {vectors}", ".endc", ".end"]
+
+
 def write_deck(root, netlist):
     lines = _head("Keeper crosscheck write", root, netlist) + [
         f"va a 0 {pwl(A_EDGES)}",
         f"vb b 0 {pwl(B_EDGES)}",
         f"x1 a b q vdd 0 {CELL}",
         f"cq q 0 {CLOAD:g}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran {WRITE_STEP:g} {WRITE_STOP:g}",
-        "wrdata data.txt v(a) v(b) v(x1.x)",
-        ".endc",
-        ".end",
-    ]
+    ] + _transient(WRITE_STEP, WRITE_STOP, "v(a) v(b) v(x1.x)")
     return "\n".join(lines) + "\n"
 
 
@@ -216,14 +214,7 @@ def hold_deck(root, netlist, state, stored, distance):
         f"vb b 0 {b}",
         f"x1 a b q vdd 0 {CELL}",
         f".ic v(x1.x)={start_volts(stored, distance):.9g}",
-        ".control",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"tran {HOLD_STEP:g} {HOLD:g}",
-        "wrdata data.txt v(x1.x)",
-        ".endc",
-        ".end",
-    ]
+    ] + _transient(HOLD_STEP, HOLD, "v(x1.x)")
     return "\n".join(lines) + "\n"
 
 

@@ -144,16 +144,20 @@ def finite(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
 
 
-# Read the limits
+# Read the limits and the report
+
+def load(path, what, language, parse, garbled):
+    try:
+        return parse(Path(path).read_text())
+    except OSError as error:
+        raise MismatchError(f"cannot read {what} {path}: {error.strerror}") from None
+    except garbled as error:
+        raise MismatchError(f"{what} {path} is not {language}: {error}") from None
+
 
 def read_limits(path):
     """{row name: Row} of the keeper rows that this page shows."""
-    try:
-        limits = tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise MismatchError(f"cannot read limits {path}: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise MismatchError(f"limits {path} is not TOML: {error}") from None
+    limits = load(path, "limits", "TOML", tomllib.loads, tomllib.TOMLDecodeError)
     entries = {entry.get("name"): entry for entry in limits.get("spec", []) if isinstance(entry, dict)}
     rows = {}
     for variant in VARIANTS:
@@ -177,16 +181,9 @@ def read_limits(path):
     return rows
 
 
-# Read the report
-
 def read_report(path):
     """(items by name, figures) of the report's spec section."""
-    try:
-        report = json.loads(Path(path).read_text())
-    except OSError as error:
-        raise MismatchError(f"cannot read report {path}: {error.strerror}") from None
-    except json.JSONDecodeError as error:
-        raise MismatchError(f"report {path} is not JSON: {error}") from None
+    report = load(path, "report", "JSON", json.loads, json.JSONDecodeError)
     if not isinstance(report, dict):
         raise MismatchError(f"report {path} is not a JSON object")
     if report.get("name") != Path(CONFIG).stem:

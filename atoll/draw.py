@@ -123,11 +123,19 @@ def wires(drawing, routing):
             m2.insert(box(xs[c1] - t.m2_wire / 2, t.track_y(k1), xs[c1] + t.m2_wire / 2, t.track_y(k2)))
         for c, k in sorted(parts["vias"]):
             drawing.add("Via1.drawing", centred(xs[c], t.track_y(k), t.via1, t.via1))
-        m1 = close(m1, t.m1_space)
-        m2 = close(m2, t.m2_space)
-        m1 = grow_to_area(m1, t.m1_area, vertical=False)
-        m2 = grow_to_area(m2, t.m2_area, vertical=True)
-        shapes[net] = (m1, m2)
+        shapes[net] = [close(m1, t.m1_space), close(m2, t.m2_space)]
+
+    # Stretch small pieces to the least area, clear of the other nets
+    for net in sorted(shapes):
+        for layer, (area, space, vertical) in enumerate(((t.m1_area, t.m1_space, False),
+                                                         (t.m2_area, t.m2_space, True))):
+            others = db.Region()
+            for other in shapes:
+                if other != net:
+                    others += shapes[other][layer]
+            shapes[net][layer] = grow_to_area(shapes[net][layer], area, vertical, others, space)
+    for net in sorted(shapes):
+        m1, m2 = shapes[net] = tuple(shapes[net])
         drawing.add("Metal1.drawing", m1)
         drawing.add("Metal2.drawing", m2)
     return shapes
@@ -160,8 +168,13 @@ def close(region, space):
     return region.merged().sized(grow).sized(-grow).merged()
 
 
-def grow_to_area(region, area, vertical):
-    """Stretch any piece under the least area along its wire."""
+class DrawError(Exception):
+    pass
+
+
+def grow_to_area(region, area, vertical, others=None, space=0.0):
+    """Stretch any piece under the least area along its wire, both ways or else away from other metal."""
+    others = others if others is not None else db.Region()
     result = db.Region()
     for polygon in region.merged().each():
         box_ = polygon.bbox()
@@ -169,14 +182,20 @@ def grow_to_area(region, area, vertical):
         if have >= area - 1e-9:
             result.insert(polygon)
             continue
-        if vertical:
-            extra = on_grid((area - have) / (box_.width() * DBU) / 2)
-            result.insert(polygon)
-            result.insert(db.Box(box_.left, box_.bottom - extra, box_.right, box_.top + extra))
+        across = box_.width() if vertical else box_.height()
+        extra = on_grid((area - have) / (across * DBU) / 2)
+        for before, after in ((extra, extra), (2 * extra, 0), (0, 2 * extra)):
+            if vertical:
+                stretched = db.Box(box_.left, box_.bottom - before, box_.right, box_.top + after)
+            else:
+                stretched = db.Box(box_.left - before, box_.bottom, box_.right + after, box_.top)
+            if (db.Region(stretched).sized(um(space)) & others).is_empty():
+                break
         else:
-            extra = on_grid((area - have) / (box_.height() * DBU) / 2)
-            result.insert(polygon)
-            result.insert(db.Box(box_.left - extra, box_.bottom, box_.right + extra, box_.top))
+            raise DrawError(f"no room to stretch the metal piece at {box_.center().x * DBU:.3f}, "
+                            f"{box_.center().y * DBU:.3f} um to its least area")
+        result.insert(polygon)
+        result.insert(stretched)
     return result.merged()
 
 

@@ -6,6 +6,11 @@ Keeper bench of the gated-keeper C-element
 .param cload=20f window=5n hold=10n start=0.3
 vsupply vdd 0 {vdd}
 
+* Solver aid
+* A broken keeper leaves nodes that only leakage reaches, and at -40 C their operating point may not
+* converge. A 1e15 ohm shunt on every node gives them a path and moves a driven node by femtoamperes.
+.option rshunt=1e15
+
 * Write: X rises and falls with B last, then with A last
 va a 0 pwl(0 0 2n 0 {2n+ramp} {vdd} 32n {vdd} {32n+ramp} 0 52n 0 {52n+ramp} {vdd} 62n {vdd} {62n+ramp} 0)
 vb b 0 pwl(0 0 12n 0 {12n+ramp} {vdd} 22n {vdd} {22n+ramp} 0 42n 0 {42n+ramp} {vdd} 72n {vdd} {72n+ramp} 0)

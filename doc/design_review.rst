@@ -7,10 +7,11 @@ ATOLL plan* and of what covers each of them. Each finding has one row, with the
 failing case, its severity, the fix that *ATOLL architecture* now contains and
 the test or run that covers it. The row template, the layout generator, the
 simple cells (inverter, buffer, tie cells, tap and fill), the tri-state
-inverter ``atoll_tinv_1`` and the gated-keeper C-element ``atoll_c2_1`` are
-built, and CI takes them through signoff's drc, abutment, lvs, pex, lef and
-original checks. The ``keeper_gated`` bench and the ``cut_keeper_enable`` fault
-are built with the C-element. Where a finding waits for a part that is not
+inverter ``atoll_tinv_1``, the gated-keeper C-element ``atoll_c2_1`` and the
+resettable C-element ``atoll_c2r_1`` are built, and CI takes them through
+signoff's drc, abutment, lvs, pex, lef and original checks. The
+``keeper_gated`` and ``c2r`` benches and the ``cut_keeper_enable`` and
+``reset_ignored`` faults are built with the C-elements. Where a finding waits for a part that is not
 built yet, the last column names that part. Parts of the plan that are not
 built yet are rows of ``signoff/pending``, which CI prints at the end of its
 run.
@@ -185,13 +186,16 @@ the project's.
        The ring of the test block is stable both all 0 and all 1, and it may
        not run at all, with no pin to start it.
      - high
-     - Not built yet. A resettable C-element ``atoll_c2r_1`` (pins A, B,
-       RESET_B, Q), cleared by an active-low RESET_B, is to be added with the
-       C-element work and used in the ring of the test block. With inverters
-       on its inputs and output the same cell starts at 1, which places the
-       first token of the ring. The case is a row of ``signoff/pending``.
-     - The C-element work, with ``atoll_c2r_1``, and the test block, whose
-       ring uses it.
+     - The resettable C-element ``atoll_c2r_1`` (pins A, B, RESET_B, Q),
+       cleared by an active-low RESET_B. With inverters on its inputs and
+       output the same cell starts at 1, which places the first token of a
+       ring. The ring rule is in the README and ``doc/cells.rst``.
+     - Covered for the cell: ``atoll_c2r_1`` passes the drawn checks, the
+       ``c2r`` bench meets ``c2r_cleared``, ``c2r_released`` and ``c2r_held``
+       at every corner and its margin rows over 100 samples, and the planted
+       fault ``reset_ignored`` fails ``spec:c2r_cleared``. The ring of the
+       test block is not built yet and stays a row of ``signoff/pending``
+       (``review:ring_reset``).
    * - C2
      - Hold of the other sequential cells is not tested
      - Hold rows exist only for ``atoll_c2_1`` and ``atoll_c2w_1``. If the
@@ -239,8 +243,11 @@ above. Its findings are numbered on from the first round.
      - Every ring stage is an ``atoll_c2r_1``, token stages wrapped in
        inverters to reset to 1. ``atoll_c2_1`` sits outside the ring and joins
        two empty stages that both read 0 during reset.
-     - Not built yet. The resettable C-element ``atoll_c2r_1`` and the ring of
-       the test block follow this part.
+     - Covered in part: every stage can now be an ``atoll_c2r_1``, and the
+       rule for building a ring (every stage resettable, token stages
+       wrapped in inverters, ``atoll_c2_1`` only between stages equal in
+       reset) is in the README and ``doc/cells.rst``. The ring itself comes
+       with the test block (``review:ring_reset`` in ``signoff/pending``).
    * - 14
      - Hold-margin rows were flags in disguise
      - A restored level is 0.99995 for every start distance up to the trip
@@ -257,8 +264,9 @@ above. Its findings are numbered on from the first round.
        forced X, in both holding states, and ``gated_hold_margin`` judges it
        at 3 sigma. ``python -m atoll.crosscheck`` (run by pytest) compares it
        at tt with a bisection of 10 ns transients on the ``.ic`` start
-       distance, within 0.01 of VDD. The other hold rows follow with their
-       cells.
+       distance, within 0.01 of VDD. The ``c2r`` bench finds ``hold_trip``
+       of ``atoll_c2r_1`` in the same way, judged by ``c2r_hold_margin``. The
+       other hold rows follow with their cells.
    * - 15
      - Delay margins could not catch seconds
      - With min 0 and max 2.5 ns, a ``write_ns`` printed in seconds
@@ -267,10 +275,12 @@ above. Its findings are numbered on from the first round.
      - medium
      - ``gated_write_margin``, ``weak_write_margin`` and
        ``c2r_reset_margin`` have min 0.05 ns.
-     - Covered for ``gated_write_margin``, whose locked min of 0.05 ns
-       ``keeper_gated`` meets with ``write_ns`` in nanoseconds.
+     - Covered for ``gated_write_margin`` and ``c2r_reset_margin``, whose
+       locked min of 0.05 ns ``keeper_gated`` and ``c2r`` meet with
+       ``write_ns`` and ``reset_ns`` in nanoseconds.
        ``python -m atoll.crosscheck`` compares ``write_ns`` with a plain
-       transient of its own. The other two rows follow with their cells.
+       transient of its own. ``weak_write_margin`` follows with
+       ``atoll_c2w_1``.
    * - 16
      - Reset release checked only where nothing moves
      - Releasing RESET_B with A = B = 0 leaves X low even without a keeper.
@@ -279,5 +289,8 @@ above. Its findings are numbered on from the first round.
      - low
      - Rows ``c2r_released`` and ``lctrl_released`` release RESET_B in every
        input state, and the Liberty of ``atoll_c2r_1`` has RESET_B to Q arcs.
-     - Not built yet. The ``c2r`` bench comes with ``atoll_c2r_1``, and the
-       arcs with the characterisation work.
+     - Covered for the bench: ``c2r_released`` releases RESET_B in all four
+       input states of ``atoll_c2r_1``, and Q rises with A and B high and
+       stays low otherwise. The RESET_B to Q arcs come with the
+       characterisation work, and ``lctrl_released`` with
+       ``atoll_lctrl_1``.

@@ -1,0 +1,53 @@
+"""Metal pieces stretched to the least area"""
+
+import klayout.db as db
+import pytest
+
+from atoll import draw
+from atoll.draw import box
+
+AREA = 0.09
+SPACE = 0.18
+PAD = box(0, 0, 0.29, 0.21)
+
+
+def stretched(others):
+    region = draw.grow_to_area(db.Region(PAD), AREA, vertical=False, others=others, space=SPACE)
+    (piece,) = list(region.each())
+    bbox = piece.bbox()
+    return round(bbox.left * draw.DBU, 3), round(bbox.right * draw.DBU, 3)
+
+
+def test_small_pad_grows_both_ways_with_room_on_both_sides():
+    others = db.Region([box(-1.0, 0, -0.8, 0.21), box(1.1, 0, 1.3, 0.21)])
+    assert stretched(others) == (-0.07, 0.36)
+
+
+def test_small_pad_grows_away_from_a_wire_just_too_close():
+    # Both ways would end 0.179 from the wire on the right
+    others = db.Region([box(0.539, 0, 0.75, 0.21)])
+    assert stretched(others) == (-0.14, 0.29)
+
+
+def test_small_pad_grows_both_ways_with_a_wire_exactly_at_the_spacing():
+    others = db.Region([box(0.54, 0, 0.75, 0.21)])
+    assert stretched(others) == (-0.07, 0.36)
+
+
+def test_small_pad_grows_right_when_the_left_is_crowded():
+    others = db.Region([box(-0.4, 0, -0.249, 0.21)])
+    assert stretched(others) == (0.0, 0.43)
+
+
+def test_small_pad_boxed_in_on_both_sides_fails():
+    others = db.Region([box(-0.3, 0, -0.2, 0.21), box(0.5, 0, 0.6, 0.21)])
+    with pytest.raises(draw.DrawError) as error:
+        stretched(others)
+    assert str(error.value) == "no room to stretch the metal piece at 0.145, 0.105 um to its least area"
+
+
+def test_piece_at_the_least_area_is_left_alone():
+    piece = box(0, 0, 0.43, 0.21)
+    others = db.Region([box(0.5, 0, 0.6, 0.21)])
+    region = draw.grow_to_area(db.Region(piece), AREA, vertical=False, others=others, space=SPACE)
+    assert [p.bbox() for p in region.each()] == [piece]

@@ -25,6 +25,8 @@ Cell names begin with `atoll_`. Every cell also has the supply pins VDD and VSS.
 | `atoll_mutex_1` | R1, R2, G1, G2 | mutual exclusion with a metastability filter | second release |
 | `atoll_lctrl_1` | Rin, Ain, Rout, Aout, Lt, RESET_B | four-phase latch controller with reset | second release |
 
+A ring of C-elements starts in a known state only if every stage is reset. Every stage of a ring is an `atoll_c2r_1`, with all RESET_B pins on one reset. A stage that must start at 1 is an `atoll_c2r_1` with an inverter on each input and on its output, which keeps its function C(A, B) and gives 1 during reset. An `atoll_c2_1` may only join stages whose outputs are equal while RESET_B is low. The ring of the test block is to follow this rule, and `doc/cells.rst` explains it.
+
 Two cases from a second review of the plan shaped this table. The resettable C-element `atoll_c2r_1`, cleared by an active-low RESET_B, lets a Muller ring start in a known state. Every sequential cell gets a hold bench that tests each input state that holds, with both stored values, and reports the worst. `doc/design_review.rst` gives both cases.
 
 The second-release cells are drawn after the first release routes in the test block. The row is 5.04 um high on the site `atoll_site` (0.48 um by 5.04 um), and `doc/template.rst` gives every template value with the rule that sets it. The row template is tapless. Cells carry no well ties, so a row needs `atoll_tap_1` at the spacing that the latch-up rules allow, and the tap also ends the row.

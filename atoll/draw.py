@@ -135,9 +135,9 @@ def wires(drawing, routing):
                     others += shapes[other][layer]
             shapes[net][layer] = grow_to_area(shapes[net][layer], area, vertical, others, space)
     for net in sorted(shapes):
-        m1, m2 = shapes[net] = tuple(shapes[net])
-        drawing.add("Metal1.drawing", m1)
-        drawing.add("Metal2.drawing", m2)
+        shapes[net] = tuple(shapes[net])
+        drawing.add("Metal1.drawing", shapes[net][0])
+        drawing.add("Metal2.drawing", shapes[net][1])
     return shapes
 
 
@@ -172,9 +172,8 @@ class DrawError(Exception):
     pass
 
 
-def grow_to_area(region, area, vertical, others=None, space=0.0):
+def grow_to_area(region, area, vertical, others, space):
     """Stretch any piece under the least area along its wire, both ways or else away from other metal."""
-    others = others if others is not None else db.Region()
     result = db.Region()
     for polygon in region.merged().each():
         box_ = polygon.bbox()

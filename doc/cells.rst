@@ -36,6 +36,10 @@ white and Metal2 purple.
      - A, B, Q
      - Q = C(A, B), gated keeper
      - 22
+   * - ``atoll_c2r_1``
+     - A, B, RESET_B, Q
+     - Q = C(A, B), gated keeper; Q = 0 while RESET_B is low
+     - 25
    * - ``atoll_tiehi_1``
      - HI
      - HI = 1
@@ -177,7 +181,7 @@ drives into X turns from sinking to sourcing is the loop's metastable point, and
 distance of that point from either rail is the trip. Every flag is read at a fixed time, so a
 miss prints 0 and the run still gives its other figures.
 
-The table gives the figures of ``signoff run signoff/atoll.toml`` at commit 8eb240c. The limits
+The table gives the figures of ``signoff run signoff/atoll.toml`` at commit 15176c4. The limits
 are those of the specification (``gated_written``, ``gated_held``, ``gated_write_margin`` and
 ``gated_hold_margin``).
 
@@ -229,6 +233,132 @@ instead of rising, and the bench takes only a rising one, but not always. With t
 state at tt still gave a rising crossing at 0.225 of VDD on the schematic. ``held`` is therefore
 the figure that shows a missing keeper, and with that fault the bench prints ``held`` = 0 at
 every corner.
+
+Resettable C-element
+====================
+
+.. figure:: atoll_c2r_1.svg
+   :width: 90%
+
+   ``atoll_c2r_1`` as generated.
+
+``atoll_c2r_1`` is ``atoll_c2_1`` with its two input inverters replaced by NAND2 gates of (A,
+RESET_B) and (B, RESET_B). While RESET_B is high the NAND2 gates invert A and B, and the cell is a
+C-element. When RESET_B falls, AN and BN both go high whatever A and B are. The stack then sees
+both inputs low and pulls X down, and the keeper's pull-down side is on while its pull-up side is
+off, so nothing fights the clear and Q falls. When RESET_B rises again, the cell takes the state
+that its inputs give. With A and B high, Q rises on the RESET_B edge, and with A and B unequal
+the keeper holds the 0 that the reset left.
+
+In each NAND2 the device gated by A (or B) sits next to the output and the device gated by
+RESET_B next to the rail, because RESET_B changes only at reset and A and B change in operation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 14 46
+
+   * - Device
+     - Connection
+     - W/L (um)
+     - Reason
+   * - XMNA1, XMNA2, XMNB1, XMNB2
+     - A or B, and RESET_B, series pull-down of AN and BN
+     - 1.00/0.60
+     - two in series pull down about as hard as the 0.50 um NMOS of the input inverter that they
+       replace
+   * - XMPA1, XMPA2, XMPB1, XMPB2
+     - A or B, and RESET_B, parallel pull-up of AN and BN
+     - 1.00/0.50
+     - each alone pulls up as hard as the 1.00 um PMOS of that input inverter
+   * - XMPK
+     - XN, keeper pull-up at VDD
+     - 1.00/0.50
+     - twice the width of the device in ``atoll_c2_1``, so that its VDD contact reaches a second P
+       track and leaves the lowest P track free for the wires that cross the cell there. At
+       0.50 um the generator found no routing for this cell at any width it tried. The keeper's
+       pull-up strength is still set by the 0.50 um gating devices in series with it.
+   * - all others
+     - stack, XN inverter, keeper, output inverter
+     - as in ``atoll_c2_1``
+     - as in ``atoll_c2_1``
+
+Starting a ring
+---------------
+
+A ring of C-elements starts in a known state only if every stage is reset. Build every stage of
+a ring from ``atoll_c2r_1`` and drive all RESET_B pins from one reset. A stage that must start at
+1 (one that holds a token) is an ``atoll_c2r_1`` with an ``atoll_inv_1`` on each input and on its
+output. Because a C-element gives the same function when all its inputs and its output are
+inverted, the wrapped stage is still C(A, B), and during reset its output inverter gives 1. An
+``atoll_c2_1`` has no reset, so use it only to join stages whose outputs are equal while RESET_B
+is low. Its inputs then agree during reset, and it starts in the state they give. A ring with a
+stage of ``atoll_c2_1`` can power up into a state with no token or with a false one, as finding
+13 of the design review shows. The ring of the test block is to follow this rule when the test
+block is built.
+
+Reset bench
+-----------
+
+The bench ``benches/c2r.sp`` runs on the extracted ``atoll_c2r_1`` with RESET_B ramps of the same
+2.5 ns slew and 20 fF on Q. RESET_B falls in every input state with each value that state can
+hold: A and B low (0), A and B high (1), and A and B unequal in both orders with 0 and with 1
+(started by ``.ic`` on X). ``cleared`` is 1 when Q lies within 10 % of VSS 5 ns after RESET_B
+falls through half the supply, and ``reset_ns`` is the slowest of the three delays from there to Q
+at half the supply, in the states that held a 1. RESET_B then rises in every input state.
+``released`` is 1 when Q lies within 10 % of VDD 5 ns later with A and B high, and stays within
+10 % of VSS for 10 ns in the other states. ``held`` and ``hold_trip`` are found with RESET_B high,
+as in the keeper bench.
+
+The table gives the figures of ``signoff run signoff/atoll.toml`` at commit 15176c4. The limits
+are those of the specification (``c2r_cleared``, ``c2r_released``, ``c2r_held``,
+``c2r_reset_margin`` and ``c2r_hold_margin``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 14 18 18
+
+   * - Corner
+     - ``cleared``
+     - ``released``
+     - ``held``
+     - ``reset_ns`` (ns)
+     - ``hold_trip`` (of VDD)
+   * - tt, 3.3 V, 25 C
+     - 1
+     - 1
+     - 1
+     - 1.333
+     - 0.473
+   * - ss, 3.0 V, 125 C
+     - 1
+     - 1
+     - 1
+     - 1.701
+     - 0.486
+   * - ff, 3.6 V, -40 C
+     - 1
+     - 1
+     - 1
+     - 1.155
+     - 0.464
+   * - sf, 3.0 V, 25 C
+     - 1
+     - 1
+     - 1
+     - 1.336
+     - 0.488
+   * - fs, 3.0 V, 25 C
+     - 1
+     - 1
+     - 1
+     - 1.458
+     - 0.458
+
+Over 100 mismatch samples at tt, ``reset_ns`` lies between 1.314 and 1.353 ns at 3 sigma (limits
+0.05 and 2.5 ns) and ``hold_trip`` between 0.464 and 0.478 of VDD (limit at least 0.30).
+
+The planted fault ``reset_ignored`` ties the RESET_B inputs of both NAND2 gates high, so each
+NAND2 acts as an inverter, and the bench must then print ``cleared`` = 0.
 
 Tie cells
 =========

@@ -18,7 +18,7 @@ Cell names begin with `atoll_`. Every cell also has the supply pins VDD and VSS.
 | `atoll_fill_1`, `atoll_fill_2`, `atoll_fill_4` | none | filler without devices | first release, drawn |
 | `atoll_tinv_1` | A, EN, Y | Y = !A when EN is asserted, else high impedance | first release, drawn |
 | `atoll_c2_1` | A, B, Q | Q = C(A, B) with a gated keeper | first release, drawn |
-| `atoll_c2r_1` | A, B, RESET_B, Q | Q = C(A, B) with a gated keeper, cleared while RESET_B is low | first release, drawn next |
+| `atoll_c2r_1` | A, B, RESET_B, Q | Q = C(A, B) with a gated keeper, cleared while RESET_B is low | first release, drawn |
 | `atoll_c2w_1` | A, B, Q | Q = C(A, B) with a weak keeper | second release |
 | `atoll_ac2_1` | A, B, Q | Q rises when A and B are 1 and falls when A is 0 | second release |
 | `atoll_c3_1` | A, B, C, Q | Q = C(A, B, C) | second release |

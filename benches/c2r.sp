@@ -39,10 +39,10 @@ x10 0 vdd vdd q10 vdd 0 atoll_c2r_1
 vfraction fraction 0 dc 0
 eforce7 f7 0 fraction 0 {vdd}
 eforce9 f9 0 fraction 0 {vdd}
-rforce7 f7 m7 1m
-rforce9 f9 m9 1m
-vforce7 x7.X m7 0
-vforce9 x9.X m9 0
+rforce_ab f7 m7 1m
+rforce_ba f9 m9 1m
+vforce_ab x7.X m7 0
+vforce_ba x9.X m9 0
 
 .tran 50p 30n
 
@@ -77,31 +77,7 @@ vforce9 x9.X m9 0
 .meas tran x10_end find v(x10.X) at={hold}
 .meas tran held param='(x7_end > 0.9*vdd) * (x8_end < 0.1*vdd) * (x9_end > 0.9*vdd) * (x10_end < 0.1*vdd)'
 
-* Trip: the forced X at which the current that the cell drives into X turns from sinking to sourcing
-* The control section runs before the transient, so the forcing resistors are opened last.
-* Only a rising crossing is a keeper's metastable point; leakage alone crosses falling, towards a
-* point that it holds. Without a rising crossing nothing restores X, and the trip stays 0.
-.control
-dc vfraction 0 1 0.005
-let trip_ab = 0
-let trip_ba = 0
-meas dc trip_ab when i(vforce7)=0 rise=1 from=0.02 to=0.98
-meas dc trip_ba when i(vforce9)=0 rise=1 from=0.02 to=0.98
-let low = trip_ab
-let high = trip_ab
-if trip_ba < low
-  let low = trip_ba
-end
-if trip_ba > high
-  let high = trip_ba
-end
-let hold_trip = low
-if 1 - high < low
-  let hold_trip = 1 - high
-end
-print hold_trip
-alter rforce7 = 1e12
-alter rforce9 = 1e12
-.endc
+* Trip from a DC sweep of the forced X
+.include hold_trip.inc
 
 .end

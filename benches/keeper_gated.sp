@@ -28,10 +28,10 @@ x5 0 vdd q5 vdd 0 atoll_c2_1
 vfraction fraction 0 dc 0
 eforce2 f2 0 fraction 0 {vdd}
 eforce4 f4 0 fraction 0 {vdd}
-rforce2 f2 m2 1m
-rforce4 f4 m4 1m
-vforce2 x2.X m2 0
-vforce4 x4.X m4 0
+rforce_ab f2 m2 1m
+rforce_ba f4 m4 1m
+vforce_ab x2.X m2 0
+vforce_ba x4.X m4 0
 
 .tran 50p 82n
 
@@ -56,31 +56,7 @@ vforce4 x4.X m4 0
 .meas tran x5_end find v(x5.X) at={hold}
 .meas tran held param='(x2_end > 0.9*vdd) * (x3_end < 0.1*vdd) * (x4_end > 0.9*vdd) * (x5_end < 0.1*vdd)'
 
-* Trip: the forced X at which the current that the cell drives into X turns from sinking to sourcing
-* The control section runs before the transient, so the forcing resistors are opened last.
-* Only a rising crossing is a keeper's metastable point; leakage alone crosses falling, towards a
-* point that it holds. Without a rising crossing nothing restores X, and the trip stays 0.
-.control
-dc vfraction 0 1 0.005
-let trip_ab = 0
-let trip_ba = 0
-meas dc trip_ab when i(vforce2)=0 rise=1 from=0.02 to=0.98
-meas dc trip_ba when i(vforce4)=0 rise=1 from=0.02 to=0.98
-let low = trip_ab
-let high = trip_ab
-if trip_ba < low
-  let low = trip_ba
-end
-if trip_ba > high
-  let high = trip_ba
-end
-let hold_trip = low
-if 1 - high < low
-  let hold_trip = 1 - high
-end
-print hold_trip
-alter rforce2 = 1e12
-alter rforce4 = 1e12
-.endc
+* Trip from a DC sweep of the forced X
+.include hold_trip.inc
 
 .end

@@ -1,11 +1,15 @@
 # ATOLL build
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PY := .venv/bin/python
 VENV := .venv/requirements.txt
 JOBS ?= $(shell nproc)
 CONFIG := signoff/atoll.toml
+BLOCK := build/block
+TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 
-.PHONY: all build cells views check test signoff mismatch clean
+.PHONY: all build cells views block check test signoff mismatch clean
 .NOTPARALLEL:
 
 all: build
@@ -18,7 +22,7 @@ $(VENV): requirements.txt
 	cp requirements.txt $(VENV)
 
 # Build cells and views
-build: cells
+build: cells block
 
 cells: $(VENV)
 	$(PY) -m atoll.build --jobs $(JOBS)
@@ -26,6 +30,14 @@ cells: $(VENV)
 # Copy the built abstract over the committed one; signoff's rebuilt check compares the two
 views: cells
 	cp build/lef/atoll.lef lef/atoll.lef
+
+# Place and route the test block
+# The whole OpenROAD log goes to a file; the console shows each step and its time.
+block: $(VENV)
+	mkdir -p $(BLOCK)
+	$(PY) flow/check_block.py flow/atoll_block.v --lef lef/atoll.lef --passes 12
+	ATOLL_JOBS=$(JOBS) openroad -exit -no_init -no_splash flow/block.tcl 2>&1 | tee $(BLOCK)/openroad.log | grep -E '^(====|block:|\[ERROR|\[WARNING|Error)'
+	$(PY) flow/merge.py --def $(BLOCK)/atoll_block.def --lef $(TECH_LEF) --lef lef/atoll.lef --gds-dir build/gds --out $(BLOCK)/atoll_block.gds
 
 # Test and sign off
 check: test signoff

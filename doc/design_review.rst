@@ -11,7 +11,8 @@ inverter ``atoll_tinv_1``, the gated-keeper C-element ``atoll_c2_1`` and the
 resettable C-element ``atoll_c2r_1`` are built, and CI takes them through
 signoff's drc, abutment, lvs, pex, lef and original checks. The
 ``keeper_gated`` and ``c2r`` benches and the ``cut_keeper_enable`` and
-``reset_ignored`` faults are built with the C-elements. Where a finding waits for a part that is not
+``reset_ignored`` faults are built with the C-elements, and the OpenROAD test block with its
+resettable ring passes signoff's ``routed`` check. Where a finding waits for a part that is not
 built yet, the last column names that part. Parts of the plan that are not
 built yet are rows of ``signoff/pending``, which CI prints at the end of its
 run.
@@ -155,8 +156,11 @@ Findings
      - high
      - ``tapcell -distance 18`` with ``atoll_tap_1`` as tap and end cell. The
        tap's ThickGateOx, NWell and tie implant reach 0.27 um past its sides.
-     - ``atoll_tap_1`` lands now, through signoff's checks. The
-       ``tapcell -distance 18`` run lands with the test block.
+     - Covered: the test block (``doc/block.rst``) runs ``tapcell`` with
+       ``atoll_tap_1`` as tap and end cell at ``-distance 18``, and its GDS
+       passes signoff's ``routed`` check (the kit's DRC and LVS). The script
+       refuses a tap distance above LU.a and LU.b, read from the kit's rule
+       file, before placement.
 
 Second review
 =============
@@ -194,8 +198,7 @@ the project's.
        ``c2r`` bench meets ``c2r_cleared``, ``c2r_released`` and ``c2r_held``
        at every corner and its margin rows over 100 samples, and the planted
        fault ``reset_ignored`` fails ``spec:c2r_cleared``. The ring of the
-       test block is not built yet and stays a row of ``signoff/pending``
-       (``review:ring_reset``).
+       test block resets every stage (finding 13).
    * - C2
      - Hold of the other sequential cells is not tested
      - Hold rows exist only for ``atoll_c2_1`` and ``atoll_c2w_1``. If the
@@ -243,11 +246,14 @@ above. Its findings are numbered on from the first round.
      - Every ring stage is an ``atoll_c2r_1``, token stages wrapped in
        inverters to reset to 1. ``atoll_c2_1`` sits outside the ring and joins
        two empty stages that both read 0 during reset.
-     - Covered in part: every stage can now be an ``atoll_c2r_1``, and the
-       rule for building a ring (every stage resettable, token stages
-       wrapped in inverters, ``atoll_c2_1`` only between stages equal in
-       reset) is in the README and ``doc/cells.rst``. The ring itself comes
-       with the test block (``review:ring_reset`` in ``signoff/pending``).
+     - Covered: the test block's 32-stage ring has an ``atoll_c2r_1`` in
+       every stage, eight of them wrapped to start at 1, and its
+       ``atoll_c2_1`` joins stages 3 and 19, which both read 0 during
+       reset (``doc/block.rst``). ``flow/check_block.py`` fails the netlist
+       when a ring stage is not resettable (a planted patch that swaps one
+       stage for ``atoll_c2_1`` fails it), and checks that the released ring
+       runs in a logic evaluation. A simulation of the ring from the
+       Verilog views comes with the characterisation work.
    * - 14
      - Hold-margin rows were flags in disguise
      - A restored level is 0.99995 for every start distance up to the trip

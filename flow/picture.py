@@ -25,15 +25,17 @@ def main(argv=None):
 
     # Load the layout with the kit's colours
     view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
     view.load_layout(str(args.gds), True)
     view.load_layer_props(str(Path(os.environ["PDK_ROOT"]) / LAYER_PROPERTIES))
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
 
-    # Draw at the layout's own aspect ratio
+    # Draw the die at its own aspect ratio
+    box = view.cellview(0).layout().top_cell().dbbox()
     height = round(args.width * box.height() / box.width())
-    view.save_image(str(args.out), args.width, height)
+    view.save_image_with_options(str(args.out), args.width, height, 0, 0, 0, box, False)
     print(f"picture: {args.gds} drawn to {args.out} ({args.width} by {height} pixels)")
     return 0
 

@@ -1,0 +1,165 @@
+==========
+Test block
+==========
+
+The test block shows that the first release places and routes in a real OpenROAD block. It uses
+every first-release row cell, and signoff's ``routed`` check runs the kit's DRC and LVS on its GDS.
+You build it with ``make block`` (part of ``make``) after the cells are built.
+
+.. figure:: atoll_block.png
+   :width: 100%
+
+   The routed block, 12 rows of 230 sites, drawn in the kit's colours with
+   ``python flow/picture.py --width 1200`` from the run named below. Metal4 straps run vertically
+   and Metal5 straps horizontally over the Metal1 rails. The taps are the narrow columns that repeat
+   across the rows.
+
+The ring
+========
+
+The block is built around a Muller pipeline ring of 32 stages. Stage i is a C-element that reads
+stage i - 1 on A and the inverse of stage i + 1 on B, so it copies its predecessor only once its
+successor has copied it. Every stage is an ``atoll_c2r_1``, so every stage is cleared while RESET_B
+is low and the ring starts in one known state.
+
+The stages form four groups of eight. The first two stages of each group are token stages, which
+must start at 1. Each token stage is an ``atoll_c2r_1`` with an ``atoll_inv_1`` on both inputs and on
+its output. The C-element is self-dual, so the wrapped stage still computes C(A, B), and its cleared
+Q gives 1 at the stage's output. The other six stages of a group start at 0. While RESET_B is low
+the ring therefore holds the pattern 11000000 four times, which is four tokens with six empty stages
+behind each. When RESET_B rises, every token can move on at once.
+
+RESET_B reaches the ring through a buffer ``reset_root`` and six buffers ``reset_buf_0`` to
+``reset_buf_5``, each driving at most six stages.
+
+Outside the ring, the ``atoll_c2_1`` instance ``join`` reads stages 3 and 19. Both are empty stages
+that read 0 during reset, so ``join`` is driven to 0 as well and starts known without a reset pin.
+
+Three tri-state buses of four ``atoll_tinv_1`` drivers each read ring stages. The enables come from
+tie cells. On each bus one enable is an ``atoll_tiehi_1`` and three are ``atoll_tielo_1``, so exactly
+one driver is on at any time. Each stage, the join and each bus leave the block through an
+``atoll_buf_1``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Port
+     - Direction
+     - Function
+   * - RESET_B
+     - input
+     - Active-low reset of every ring stage
+   * - STAGE0 to STAGE31
+     - output
+     - Ring stage outputs, buffered
+   * - JOIN
+     - output
+     - C(stage 3, stage 19), buffered
+   * - BUS0 to BUS2
+     - output
+     - Tri-state bus lines, buffered. BUS0 is the inverse of stage 0, BUS1 of stage 13 and BUS2
+       of stage 26.
+   * - VDD, VSS
+     - inout
+     - Supplies, on the Metal5 straps
+
+``flow/atoll_block.v`` is written by ``python flow/write_block.py``. Before OpenROAD runs,
+``flow/check_block.py`` reads the netlist and fails when a ring stage is not an ``atoll_c2r_1``, when
+a reset reaches a stage through anything but buffers, when a net that a C-element or an output
+reads is unknown during reset, when two nets differ only in case, or when the ring does not run. It
+evaluates the released ring one gate at a time in a fixed order and requires every stage to change
+24 times (``--passes 12``), which is each of the four tokens passing every stage three times. The
+committed netlist passes in 3,003 events. This is a logic evaluation of one firing order and does
+not check hazards or timing.
+
+The script
+==========
+
+``flow/block.tcl`` is a plain OpenROAD script. Its settings are in ``flow/settings.tcl``, and the
+script checks each of them before it reads the design. A value out of range, or a core that the
+cells and taps fill beyond the placement density, stops the run before placement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 24 54
+
+   * - Step
+     - Setting
+     - What is done
+   * - Floorplan
+     - 230 sites by 12 rows
+     - Core 110.40 um by 60.48 um on ``atoll_site``, with its corner at (5.76, 5.04) um, so that
+       the rows lie on the Metal1 tracks (0.42 um) and the sites on the Metal2 tracks (0.48 um,
+       offset 0.24 um). Tracks are made on Metal1 to Metal5 with these pitches.
+   * - Taps
+     - ``tap_distance`` 18 um
+     - ``tapcell`` with ``atoll_tap_1`` as tap and end cell. The distance is a checkerboard distance,
+       so a row holds a tap every 36 um and no diffusion is farther than about one distance from a
+       tie. The script refuses a distance above LU.a and LU.b (20 um), which it reads from the kit's
+       rule file.
+   * - Power grid
+     -
+     - Metal1 follow-pins 0.44 um wide on the cell rails. Vertical Metal4 straps and horizontal
+       Metal5 straps are 1.84 um wide, with VDD and VSS alternating every 15.36 um on Metal4 and
+       every 10.08 um on Metal5. Via stacks join each strap to the rails and straps of its own
+       net that it crosses. The Metal5 straps are the block's VDD and VSS pins.
+   * - Placement
+     - density 0.60
+     - Global placement without timing-driven mode, pins on Metal2 and Metal3, global placement
+       again with the pins, detailed placement and mirroring.
+   * - Routing
+     - at most 64 iterations, seed 1
+     - Global and detailed routing on Metal2 to Metal5. The run fails unless detailed routing ends
+       with zero violations.
+   * - Fill
+     -
+     - ``atoll_fill_4``, ``atoll_fill_2`` and ``atoll_fill_1`` in every gap.
+
+The script writes ``build/block/atoll_block.odb`` and ``atoll_block.def``. ``flow/merge.py`` then
+writes ``build/block/atoll_block.gds`` from the DEF and the cells' GDS with KLayout's LEF/DEF
+reader. Every layer comes from the kit's layer table. The merge fails when the DEF names a cell with
+no GDS, when a LEF is missing, when a cell is empty or unresolved, and on any warning of the reader,
+and it compares every placed cell with its own GDS shape for shape before it writes the file.
+
+The block reads no Liberty yet, so placement and routing are not timing-driven and no timing is
+reported. The typical Liberty comes with the characterisation work.
+
+Results
+=======
+
+The figures below are from ``make block JOBS=8`` and ``signoff run signoff/atoll.toml -j 8`` at
+commit c476b8e on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Item
+     - Value
+   * - Netlist instances
+     - 156 (56 ``atoll_inv_1``, 43 ``atoll_buf_1``, 32 ``atoll_c2r_1``, 12 ``atoll_tinv_1``, 9
+       ``atoll_tielo_1``, 3 ``atoll_tiehi_1``, 1 ``atoll_c2_1``)
+   * - Taps and end cells
+     - 42 taps and 24 end cells, all ``atoll_tap_1``
+   * - Fill
+     - 363 (248 ``atoll_fill_4``, 61 ``atoll_fill_2``, 54 ``atoll_fill_1``)
+   * - Instances in the block
+     - 585
+   * - Core area
+     - 6,677 um² (110.40 um by 60.48 um), 12 rows
+   * - Utilisation
+     - 0.529 for the netlist's cells, 0.577 with taps and end cells
+   * - Detailed-route iterations
+     - 3, with 2, 1 and 0 violations
+   * - Final violations
+     - 0
+   * - Wire length
+     - 2,581 um on Metal2 and Metal3, 653 vias
+   * - OpenROAD run time
+     - 8.6 s, of which detailed routing took 7.9 s
+   * - signoff ``routed``
+     - 19 s. Every row cell in the block as now drawn, KLayout DRC with no violation, LVS with
+       1,102 devices matched.
+
+signoff's ``routed`` check does not judge the block's timing, antennas or metal density.

@@ -25,11 +25,11 @@ Cell names begin with `atoll_`. Every cell also has the supply pins VDD and VSS.
 | `atoll_mutex_1` | R1, R2, G1, G2 | mutual exclusion with a metastability filter | second release |
 | `atoll_lctrl_1` | Rin, Ain, Rout, Aout, Lt, RESET_B | four-phase latch controller with reset | second release |
 
-A ring of C-elements starts in a known state only if every stage is reset. Every stage of a ring is an `atoll_c2r_1`, with all RESET_B pins on one reset. A stage that must start at 1 is an `atoll_c2r_1` with an inverter on each input and on its output, which keeps its function C(A, B) and gives 1 during reset. An `atoll_c2_1` may only join stages whose outputs are equal while RESET_B is low. The ring of the test block is to follow this rule, and `doc/cells.rst` explains it.
+A ring of C-elements starts in a known state only if every stage is reset. Every stage of a ring is an `atoll_c2r_1`, with all RESET_B pins on one reset. A stage that must start at 1 is an `atoll_c2r_1` with an inverter on each input and on its output, which keeps its function C(A, B) and gives 1 during reset. An `atoll_c2_1` may only join stages whose outputs are equal while RESET_B is low. The ring of the test block follows this rule, `doc/cells.rst` explains it, and `doc/block.rst` shows the ring.
 
 Two cases from a second review of the plan shaped this table. The resettable C-element `atoll_c2r_1`, cleared by an active-low RESET_B, lets a Muller ring start in a known state. Every sequential cell gets a hold bench that tests each input state that holds, with both stored values, and reports the worst. `doc/design_review.rst` gives both cases.
 
-The second-release cells are drawn after the first release routes in the test block. The row is 5.04 um high on the site `atoll_site` (0.48 um by 5.04 um), and `doc/template.rst` gives every template value with the rule that sets it. The row template is tapless. Cells carry no well ties, so a row needs `atoll_tap_1` at the spacing that the latch-up rules allow, and the tap also ends the row.
+The first release routes in the test block (`doc/block.rst`), and the second-release cells are not drawn yet. The row is 5.04 um high on the site `atoll_site` (0.48 um by 5.04 um), and `doc/template.rst` gives every template value with the rule that sets it. The row template is tapless. Cells carry no well ties, so a row needs `atoll_tap_1` at the spacing that the latch-up rules allow, and the tap also ends the row.
 
 ## Required tools
 
@@ -56,7 +56,7 @@ make
 make check
 ```
 
-`make` creates `.venv` from `requirements.txt` when it is missing or older than that file. It then builds every drawn cell into `build/gds/<cell>.gds` and writes the library abstract `build/lef/atoll.lef`, with one process per cell. The committed abstract `lef/atoll.lef` changes only through `make views`, and signoff's `rebuilt` check fails when it differs from the built one. `make check` runs the tests with pytest and then runs `signoff run signoff/atoll.toml`. By default both use every core of the machine. To use fewer, set `JOBS` (for example, `make check JOBS=2`).
+`make` creates `.venv` from `requirements.txt` when it is missing or older than that file. It then builds every drawn cell into `build/gds/<cell>.gds` and writes the library abstract `build/lef/atoll.lef`, with one process per cell. Last, it checks the test block's netlist, places and routes the block with OpenROAD (`flow/block.tcl`) and writes its GDS, `build/block/atoll_block.gds`. The committed abstract `lef/atoll.lef` changes only through `make views`, and signoff's `rebuilt` check fails when it differs from the built one. `make check` runs the tests with pytest and then runs `signoff run signoff/atoll.toml`. By default both use every core of the machine. To use fewer, set `JOBS` (for example, `make check JOBS=2`).
 
 | Target | Action |
 |---|---|
@@ -64,17 +64,18 @@ make check
 | `build` | everything that `make` produces |
 | `cells` | layouts in `build/gds` and the LEF abstract in `build/lef` |
 | `views` | copies the built abstract over the committed `lef/atoll.lef` |
+| `block` | checks `flow/atoll_block.v`, places and routes it and writes the block's DEF, database and GDS in `build/block`, from the cells already built |
 | `test` | pytest on `tests/` |
 | `signoff` | `signoff run signoff/atoll.toml` |
 | `check` | `test`, then `signoff` |
 | `mismatch` | writes `doc/mismatch.rst` from the report of the last signoff run |
 | `clean` | removes `build/` and the Python caches, and keeps `.venv` |
 
-`.ci/run` is the script that CI runs. It installs the missing system packages, checks that the tools above are present, then runs `make` and `make check`, and prints the time of each stage. You can run it on your own machine with `bash .ci/run`.
+`.ci/run` is the script that CI runs. It installs the missing system packages, checks that the tools above are present, then runs `make cells`, `make block` and `make check`, and prints the time of each stage. You can run it on your own machine with `bash .ci/run`.
 
 ## Sign-off
 
-The last line that `signoff` prints is the verdict. Only SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, and `make check` then exits with status 0. SIGNOFF FAIL and SIGNOFF ERROR make `make check` fail. The logs and `report.json` of the last run are in `build/signoff/atoll/`.
+The last line that `signoff` prints is the verdict. Only SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, and `make check` then exits with status 0. SIGNOFF FAIL and SIGNOFF ERROR make `make check` fail. The logs and `report.json` of the last run are in `build/signoff/atoll/`. Its `routed` check runs the kit's DRC and LVS on the test block's GDS and checks that the block holds every row cell as it is now drawn.
 
 The keeper bench `benches/keeper_gated.sp` runs on the extracted `atoll_c2_1` at all five corners and over 100 mismatch samples at tt. After a signoff run, `make mismatch` writes the fractions of samples written and held, the 3-sigma margins and every sample that missed into `doc/mismatch.rst`. The test `tests/test_crosscheck.py` compares the bench's `write_ns` and `hold_trip` at tt with a second simulation of the same netlist (`python -m atoll.crosscheck`).
 
@@ -92,9 +93,9 @@ Every open item is a row of `signoff/pending`, with a key and a reason of a few 
 | `cells/` | the schematics, written directly in SPICE |
 | `lef/`, `lib/`, `verilog/` | committed views |
 | `benches/` | signoff benches |
-| `flow/` | test block, OpenROAD script, GDS merge |
+| `flow/` | test block netlist and its generator and check, OpenROAD script and its settings, GDS merge, block picture |
 | `signoff/` | configurations, locked limits copy, pending list |
-| `doc/` | user guide: template, cells, characterisation, studies, design review |
+| `doc/` | user guide: template, cells, test block, mismatch report, design review; characterisation and studies come with later work |
 | `tests/` | pytest, with inputs written here in `tests/cases/`, files taken from elsewhere in `tests/fixtures/` and the planted faults in `tests/faults/` |
 | `.ci/run` | the CI script |
 | `build/` | generated layouts, netlists and signoff logs, not committed |

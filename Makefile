@@ -9,7 +9,10 @@ CONFIG := signoff/atoll.toml
 BLOCK := build/block
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 
-.PHONY: all build cells views block check test signoff mismatch clean
+LOGIC_CELLS := atoll_inv_1 atoll_buf_1 atoll_tinv_1 atoll_c2_1 atoll_c2r_1 atoll_tiehi_1 atoll_tielo_1
+TYPICAL := atoll_tt_3p30V_25C.lib
+
+.PHONY: all build cells characterise views block check test signoff mismatch clean
 .NOTPARALLEL:
 
 all: build
@@ -22,14 +25,24 @@ $(VENV): requirements.txt
 	cp requirements.txt $(VENV)
 
 # Build cells and views
-build: cells block
+build: cells characterise block
 
 cells: $(VENV)
 	$(PY) -m atoll.build --jobs $(JOBS)
 
-# Copy the built abstract over the committed one; signoff's rebuilt check compares the two
-views: cells
+# Extract and characterise the cells with logic, and write Liberty and Verilog from the tables
+characterise: $(VENV)
+	signoff extract $(CONFIG) $(LOGIC_CELLS)
+	$(PY) -m atoll.characterise --jobs $(JOBS)
+	$(PY) -m atoll.liberty --out build/lib
+	$(PY) -m atoll.verilog --lib build/lib/$(TYPICAL) --out build/verilog/atoll.v
+
+# Copy the built views over the committed ones; signoff's rebuilt check compares them
+views: cells characterise
 	cp build/lef/atoll.lef lef/atoll.lef
+	cp build/lib/*.lib lib/
+	mkdir -p verilog
+	cp build/verilog/atoll.v verilog/atoll.v
 
 # Place and route the test block
 # The whole OpenROAD log goes to a file; the console shows each step and its time.

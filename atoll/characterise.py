@@ -1,0 +1,494 @@
+"""Cell characterisation in ngspice"""
+
+import argparse
+import json
+import multiprocessing
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+KIT = "ihp-sg13g2"
+LIMITS = Path("signoff/atoll.limits.toml")
+EXTRACTED = Path("build/extracted")
+OUT = Path("build/characterise")
+LIBERTY_CORNERS = ("tt", "ss", "ff")
+OSDI = ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
+
+# Table axes
+SLEWS = (0.05e-9, 0.2e-9, 0.5e-9, 1.2e-9, 2.5e-9)
+LOADS = (1e-15, 5e-15, 15e-15, 40e-15, 100e-15)
+
+# Thresholds, as stated in the Liberty header
+DELAY_SHARE = 0.5
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+
+# Drive and settle
+QUICK = 0.05e-9
+STEP = 5e-9
+SETTLE = 10e-9
+SETTLE_PER_FARAD = 0.2e-9 / 1e-15
+PULL_OHMS = 100e3
+OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-12"
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass
+class Arc:
+    """One output edge of one timing arc, reached through a path of input vectors."""
+
+    output: str
+    related: str
+    edge: str
+    path: list
+    when: str = ""
+    sense: str = "positive_unate"
+    kind: str = "combinational"
+
+    @property
+    def name(self):
+        condition = re.sub(r"\W+", "_", self.when.replace("!", "not_")).strip("_")
+        return f"{self.related}_{self.output}_{self.kind}_{self.edge}" + (f"_{condition}" if condition else "")
+
+
+@dataclass
+class Cell:
+    name: str
+    inputs: list
+    outputs: list
+    arcs: list = field(default_factory=list)
+    states: list = field(default_factory=list)
+    nodesets: dict = field(default_factory=dict)
+
+
+# Storage nodes of the C-elements, as the extracted netlist names them: X follows Q, XN is its inverse
+STORAGE = {"x": True, "xn": False}
+
+
+def vector(**levels):
+    return levels
+
+
+# Arcs of each cell
+# A path's first vector is the DC start; each later vector changes inputs with quick edges,
+# and the last change is the measured edge.
+def c_element_arcs(reset):
+    extra = {"RESET_B": 1} if reset else {}
+    when = " & RESET_B" if reset else ""
+    arcs = []
+    for moving, other in (("A", "B"), ("B", "A")):
+        arcs.append(Arc("Q", moving, "rise", [vector(**{moving: 0, other: 0}, **extra), vector(**{moving: 0, other: 1}, **extra),
+                                               vector(**{moving: 1, other: 1}, **extra)], when=f"{other}{when}"))
+        arcs.append(Arc("Q", moving, "fall", [vector(**{moving: 1, other: 1}, **extra), vector(**{moving: 1, other: 0}, **extra),
+                                               vector(**{moving: 0, other: 0}, **extra)], when=f"!{other}{when}"))
+    if reset:
+        # Clear from every stored-high state, and release with both inputs high
+        for a, b in ((1, 1), (1, 0), (0, 1)):
+            path = [vector(A=1, B=1, RESET_B=1)] + ([vector(A=a, B=b, RESET_B=1)] if (a, b) != (1, 1) else [])
+            condition = f"{'' if a else '!'}A & {'' if b else '!'}B"
+            arcs.append(Arc("Q", "RESET_B", "fall", path + [vector(A=a, B=b, RESET_B=0)], when=condition))
+        arcs.append(Arc("Q", "RESET_B", "rise", [vector(A=1, B=1, RESET_B=0), vector(A=1, B=1, RESET_B=1)], when="A & B"))
+    return arcs
+
+
+def c_element_states(reset):
+    states = []
+    for a in (0, 1):
+        for b in (0, 1):
+            for rst in ((0, 1) if reset else (1,)):
+                stored = (0,) if rst == 0 or (a, b) == (0, 0) else (1,) if (a, b) == (1, 1) else (0, 1)
+                for q in stored:
+                    levels = {"A": a, "B": b} | ({"RESET_B": rst} if reset else {})
+                    states.append((levels, q))
+    return states
+
+
+def cells():
+    inverting = lambda pin: [Arc("Y", pin, "rise", [vector(A=1), vector(A=0)], sense="negative_unate"),
+                             Arc("Y", pin, "fall", [vector(A=0), vector(A=1)], sense="negative_unate")]
+    table = [
+        Cell("atoll_inv_1", ["A"], ["Y"], inverting("A"), [({"A": 0}, None), ({"A": 1}, None)]),
+        Cell("atoll_buf_1", ["A"], ["Y"], [Arc("Y", "A", "rise", [vector(A=0), vector(A=1)]),
+                                           Arc("Y", "A", "fall", [vector(A=1), vector(A=0)])],
+             [({"A": 0}, None), ({"A": 1}, None)]),
+        Cell("atoll_tinv_1", ["A", "EN"], ["Y"], [
+            Arc("Y", "A", "rise", [vector(A=1, EN=1), vector(A=0, EN=1)], when="EN", sense="negative_unate"),
+            Arc("Y", "A", "fall", [vector(A=0, EN=1), vector(A=1, EN=1)], when="EN", sense="negative_unate"),
+            Arc("Y", "EN", "rise", [vector(A=0, EN=0), vector(A=0, EN=1)], kind="three_state_enable"),
+            Arc("Y", "EN", "fall", [vector(A=1, EN=0), vector(A=1, EN=1)], kind="three_state_enable"),
+            Arc("Y", "EN", "rise", [vector(A=1, EN=1), vector(A=1, EN=0)], kind="three_state_disable"),
+            Arc("Y", "EN", "fall", [vector(A=0, EN=1), vector(A=0, EN=0)], kind="three_state_disable"),
+        ], [({"A": a, "EN": en}, None) for a in (0, 1) for en in (0, 1)]),
+        Cell("atoll_c2_1", ["A", "B"], ["Q"], c_element_arcs(False), c_element_states(False), STORAGE),
+        Cell("atoll_c2r_1", ["A", "B", "RESET_B"], ["Q"], c_element_arcs(True), c_element_states(True), STORAGE),
+        Cell("atoll_tiehi_1", [], ["HI"], [], [({}, None)]),
+        Cell("atoll_tielo_1", [], ["LO"], [], [({}, None)]),
+    ]
+    return {cell.name: cell for cell in table}
+
+
+# Corners and kit files
+
+def read_corners(limits=LIMITS):
+    try:
+        text = Path(limits).read_text()
+    except OSError as error:
+        raise CharacteriseError(f"cannot read limits file {limits}: {error.strerror}") from None
+    try:
+        found = tomllib.loads(text).get("corner", [])
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriseError(f"limits file {limits} is garbled: {error}") from None
+    if not found:
+        raise CharacteriseError(f"limits file {limits} names no corner")
+    return {corner["name"]: corner for corner in found}
+
+
+def corner_of(name, limits=LIMITS):
+    corners = read_corners(limits)
+    if name not in corners:
+        raise CharacteriseError(f"corner {name} is not in {limits}, which names {', '.join(corners)}")
+    return corners[name]
+
+
+def kit_root():
+    if "PDK_ROOT" not in os.environ:
+        raise CharacteriseError("PDK_ROOT is not set")
+    root = Path(os.environ["PDK_ROOT"]) / KIT
+    if not root.is_dir():
+        raise CharacteriseError(f"kit {KIT} is not installed under {os.environ['PDK_ROOT']}")
+    return root
+
+
+def model_lines(corner):
+    """The kit's models at a corner, loaded as signoff loads them."""
+    models = kit_root() / "libs.tech/ngspice/models"
+    process = corner["process"]
+    return [
+        f".lib {models / 'cornerMOSlv.lib'} mos_{process}",
+        f".lib {models / 'cornerMOShv.lib'} mos_{process}",
+        f".lib {models / 'cornerRES.lib'} res_{corner['res']}",
+        f".lib {models / 'cornerCAP.lib'} cap_{corner['cap']}",
+        f".lib {models / 'cornerHBT.lib'} hbt_{corner['hbt']}",
+        f".lib {models / 'cornerDIO.lib'} dio_{process}",
+        f".include {models / 'sg13g2_bondpad.lib'}",
+        f".temp {corner['temp']}",
+    ]
+
+
+def spiceinit():
+    osdi = kit_root() / "libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    return "\n".join(lines + [f"osdi {osdi / name}" for name in OSDI]) + "\n"
+
+
+def netlist_ports(path, cell):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise CharacteriseError(f"cannot read netlist {path}: {error.strerror}; run signoff extract first") from None
+    header = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M | re.I)
+    if not header:
+        raise CharacteriseError(f"netlist {path} has no subcircuit {cell}")
+    return header.group(1).split()
+
+
+# Stimulus
+
+def ramp(slew):
+    """Length of a straight rail-to-rail ramp with this 20 to 80 % slew."""
+    return slew / (SLEW_HIGH - SLEW_LOW)
+
+
+def pwl_points(levels, vdd, events):
+    """PWL points of one input, from its start level and its (time at half swing, level, slew) events."""
+    points, level = [(0.0, levels * vdd)], levels
+    for at, new, slew in events:
+        if new == level:
+            continue
+        half = ramp(slew) / 2
+        points += [(at - half, level * vdd), (at + half, new * vdd)]
+        level = new
+    return points
+
+
+def timeline(arc, slew):
+    """({pin: events}, the measured edge's time at half swing)."""
+    events = {pin: [] for pin in arc.path[0]}
+    at = 0.0
+    for number, (before, after) in enumerate(zip(arc.path, arc.path[1:]), 1):
+        at = number * STEP
+        last = number == len(arc.path) - 1
+        for pin in after:
+            if after[pin] != before[pin]:
+                events[pin].append((at, after[pin], slew if last else QUICK))
+    return events, at
+
+
+# Decks
+
+def deck(cell, ports, arc, corner, netlist, points):
+    """One ngspice deck that sweeps every (slew, load) point of one arc."""
+    vdd = corner["vdd"]
+    nodes = {port: port.lower() for port in ports}
+    lines = [f"* {cell.name} {arc.name} at {corner['name']}", *model_lines(corner), f".include {Path(netlist).resolve()}",
+             f"xdut {' '.join(nodes[port] for port in ports)} {cell.name}",
+             f"vvdd vdd 0 {vdd}", "vvss vss 0 0", f"cload {arc.output.lower()} 0 1f"]
+    if arc.kind == "three_state_enable":
+        # Hold the floating output at the rail it must leave, and let go before the edge
+        rail = "vss" if arc.edge == "rise" else "vdd"
+        lines += [f"spull {arc.output.lower()} {rail} pull 0 switch", "vpull pull 0 pwl(0 0 1 0)",
+                  f".model switch sw vt=0.5 vh=0.1 ron={PULL_OHMS} roff=1e15"]
+    if arc.kind == "three_state_disable":
+        # Pull the driven output towards the other rail throughout, so that it moves once released
+        lines.append(f"rpull {arc.output.lower()} {'vdd' if arc.edge == 'rise' else 'vss'} {PULL_OHMS}")
+    start = arc.path[0]
+    for pin in cell.inputs:
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 {start[pin] * vdd} 1 {start[pin] * vdd})")
+    lines += [f".option {OPTIONS}", ".control", "set wr_singlescale"]
+    probes = " ".join([f"v({arc.related.lower()})", f"v({arc.output.lower()})", "i(vvdd)", f"i(v{arc.related.lower()})"])
+    for number, (slew, load) in enumerate(points):
+        events, at = timeline(arc, slew)
+        stop = at + ramp(slew) / 2 + SETTLE + SETTLE_PER_FARAD * load
+        for pin in cell.inputs:
+            shape = pwl_points(start[pin], vdd, events[pin])
+            shape.append((stop + 1e-9, shape[-1][1]))
+            lines.append(f"alter @v{pin.lower()}[pwl] = [ {' '.join(f'{t:.9g} {v:.6g}' for t, v in shape)} ]")
+        if arc.kind == "three_state_enable":
+            edge = at - ramp(slew) / 2
+            shape = [(0, 1), (edge - 1e-9, 1), (edge - 0.9e-9, 0), (stop + 1e-9, 0)]
+            lines.append(f"alter @vpull[pwl] = [ {' '.join(f'{t:.9g} {v:.6g}' for t, v in shape)} ]")
+        lines.append(f"alter cload = {load:.6g}")
+        window = stop - (at - ramp(slew))
+        lines += [f"tran {window / 1000:.4g} {stop:.9g} 0 {window / 200:.4g}", f"wrdata point{number}.txt {probes}", "destroy all"]
+    return "\n".join(lines + ["quit", ".endc", ".end", ""])
+
+
+# Measures
+
+def crossing(time, volts, level, rising, after):
+    """First time after `after` at which the wave crosses level in the given sense."""
+    over = (volts - level) * (1 if rising else -1)
+    found = np.flatnonzero((over[:-1] < 0) & (over[1:] >= 0) & (time[1:] > after))
+    if not len(found):
+        return None
+    k = found[0]
+    return float(time[k] + (time[k + 1] - time[k]) * over[k] / (over[k] - over[k + 1]))
+
+
+def charge(time, amperes, start, stop):
+    """Charge delivered into the circuit by a source between two times, less its standing current."""
+    inside = (time >= start) & (time <= stop)
+    current = -(amperes[inside] - amperes[-1])
+    return float(np.trapezoid(current, time[inside]))
+
+
+def measure(arc, vdd, slew, load, data):
+    """Delay, slew, energy and the moving input's charge of one point."""
+    time, related, output, supply, source = data
+    _, at = timeline(arc, slew)
+    rising = arc.edge == "rise"
+    begin = at - ramp(slew) / 2
+    if arc.kind == "three_state_disable":
+        # The released output is taken as gone once it moves a tenth of the swing from where the
+        # driver held it against the pull
+        start_level = output[np.searchsorted(time, begin)]
+        level = start_level + (0.1 if rising else -0.1) * vdd
+        moved = crossing(time, output, level, rising, begin)
+        if moved is None:
+            raise CharacteriseError(f"{arc.name}: the output never moved a tenth of the swing after the disable edge")
+        # Its transition spans 20 to 80 % of the way from there to the pull's rail
+        target = vdd if rising else 0.0
+        low, high = (crossing(time, output, start_level + share * (target - start_level), rising, begin)
+                     for share in (SLEW_LOW, SLEW_HIGH))
+        slew_out = None if low is None or high is None else abs(high - low)
+        if slew_out is None:
+            raise CharacteriseError(f"{arc.name}: the pulled output never crossed 20 % and 80 % of its way to the rail")
+        moving = charge(time, source, begin - QUICK, time[-1])
+        return {"delay": moved - at, "slew": slew_out, "energy": None, "input_charge": moving}
+
+    middle = crossing(time, output, DELAY_SHARE * vdd, rising, begin)
+    low = crossing(time, output, SLEW_LOW * vdd, rising, begin)
+    high = crossing(time, output, SLEW_HIGH * vdd, rising, begin)
+    if middle is None or low is None or high is None:
+        raise CharacteriseError(f"{arc.name}: the output never crossed its thresholds at slew {slew * 1e9:g} ns, load {load * 1e15:g} fF")
+    if output[-1] < 0.9 * vdd if rising else output[-1] > 0.1 * vdd:
+        raise CharacteriseError(f"{arc.name}: the output did not settle at slew {slew * 1e9:g} ns, load {load * 1e15:g} fF")
+
+    # Energy from the supply, less the load's own share on a rise
+    drawn = vdd * charge(time, supply, begin - QUICK, time[-1])
+    energy = drawn - (load * vdd * vdd if rising else 0.0)
+    moving = charge(time, source, begin - QUICK, time[-1])
+    return {"delay": middle - at, "slew": abs(high - low), "energy": energy, "input_charge": moving}
+
+
+def read_columns(path, count):
+    """The columns of a wrdata file: time, then one voltage or current per column."""
+    try:
+        values = np.array(Path(path).read_text().split(), dtype=float)
+    except OSError:
+        raise CharacteriseError(f"ngspice wrote no {path}") from None
+    except ValueError:
+        raise CharacteriseError(f"{path} holds a line that is not numbers") from None
+    if values.size == 0 or values.size % count:
+        raise CharacteriseError(f"{path} is cut off: {values.size} values, not rows of {count}")
+    data = values.reshape(-1, count).T
+    if not np.isfinite(data).all():
+        raise CharacteriseError(f"{path} holds a value that is not finite")
+    return data
+
+
+def read_point(path):
+    return read_columns(path, 5)
+
+
+# Runs
+
+def run_arc(job):
+    """Simulate one arc at one corner over every point; returns its tables."""
+    cell, arc, corner, netlist, folder = job
+    started = time.monotonic()
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    points = [(slew, load) for slew in SLEWS for load in LOADS]
+    ports = netlist_ports(netlist, cell.name)
+    (folder / "arc.sp").write_text(deck(cell, ports, arc, corner, netlist, points))
+    ngspice(folder, "arc.sp", f"{cell.name} {arc.name} at {corner['name']}")
+    tables = {"delay": [], "slew": [], "energy": [], "input_charge": []}
+    for number, (slew, load) in enumerate(points):
+        found = measure(arc, corner["vdd"], slew, load, read_point(folder / f"point{number}.txt"))
+        for key in tables:
+            tables[key].append(found[key])
+    shape = (len(SLEWS), len(LOADS))
+    result = {key: (np.array(values, dtype=float).reshape(shape).tolist() if None not in values else None)
+              for key, values in tables.items()}
+    return cell.name, arc.name, corner["name"], result, time.monotonic() - started
+
+
+# Leakage and the three-state output's capacitance
+
+def static_deck(cell, ports, corner, netlist):
+    """One operating point per input and stored state, each on its own copy of the cell."""
+    vdd = corner["vdd"]
+    lines = [f"* {cell.name} leakage at {corner['name']}", *model_lines(corner), f".include {Path(netlist).resolve()}"]
+    prints = []
+    for number, (levels, stored) in enumerate(cell.states):
+        nodes = {port: f"s{number}_{port.lower()}" for port in ports}
+        lines += [f"xs{number} {' '.join(nodes[port] for port in ports)} {cell.name}",
+                  f"vvdd{number} {nodes['VDD']} 0 {vdd}", f"vvss{number} {nodes['VSS']} 0 0"]
+        lines += [f"v{pin.lower()}{number} {nodes[pin]} 0 {levels[pin] * vdd}" for pin in cell.inputs]
+        for node, share in cell.nodesets.items():
+            level = stored if share else 1 - stored
+            lines.append(f".nodeset v(xs{number}.{node})={level * vdd}")
+        prints.append(f"print -{vdd} * i(vvdd{number})")
+    return "\n".join(lines + [f".option {OPTIONS}", ".control", "op", *prints, "quit", ".endc", ".end", ""])
+
+
+def ycap_deck(cell, ports, corner, netlist):
+    """A quick edge forced onto a disabled output, each way."""
+    vdd, edge = corner["vdd"], ramp(QUICK)
+    shape = f"pwl(0 0 1n 0 {1e-9 + edge:.6g} {vdd} 6n {vdd} {6e-9 + edge:.6g} 0)"
+    lines = [f"* {cell.name} disabled output at {corner['name']}", *model_lines(corner), f".include {Path(netlist).resolve()}",
+             f"xdut {' '.join(port.lower() for port in ports)} {cell.name}", f"vvdd vdd 0 {vdd}", "vvss vss 0 0",
+             "va a 0 0", "ven en 0 0", f"vy y 0 {shape}", f".option {OPTIONS}", ".control", "set wr_singlescale",
+             "tran 1p 11n 0 10p", "wrdata ycap.txt v(y) i(vy)", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_static(job):
+    """Leakage of every state, and for a three-state output its capacitance with the driver off."""
+    cell, corner, netlist, folder = job
+    started = time.monotonic()
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    ports = netlist_ports(netlist, cell.name)
+    (folder / "static.sp").write_text(static_deck(cell, ports, corner, netlist))
+    text = ngspice(folder, "static.sp", f"{cell.name} leakage at {corner['name']}")
+    watts = [float(value) for value in re.findall(r"^-[\d.e+-]+ \* i\(\S+\) = (\S+)$", text, re.M)]
+    if len(watts) != len(cell.states):
+        raise CharacteriseError(f"{cell.name} at {corner['name']}: ngspice printed {len(watts)} of {len(cell.states)} leakage figures")
+    result = {"leakage": [[levels, stored, value] for (levels, stored), value in zip(cell.states, watts)]}
+    if cell.name == "atoll_tinv_1":
+        (folder / "ycap.sp").write_text(ycap_deck(cell, ports, corner, netlist))
+        ngspice(folder, "ycap.sp", f"{cell.name} disabled output at {corner['name']}")
+        time_, volts, amperes = read_columns(folder / "ycap.txt", 3)
+        rise = charge(time_, amperes, 0.5e-9, 5.5e-9) / corner["vdd"]
+        fall = -charge(time_, amperes, 5.5e-9, time_[-1]) / corner["vdd"]
+        result["output_capacitance"] = {"Y": [rise, fall]}
+    return cell.name, "static", corner["name"], result, time.monotonic() - started
+
+
+def ngspice(folder, deck_name, what):
+    log_path = folder / f"{Path(deck_name).stem}.log"
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=log, stderr=subprocess.STDOUT, timeout=3600)
+    text = log_path.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|timestep too small", text, re.M | re.I):
+        raise CharacteriseError(f"ngspice failed on {what}; see {log_path}")
+    return text
+
+
+def run(job):
+    return run_static(job) if len(job) == 4 else run_arc(job)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cells", nargs="*", help="cells to characterise (default: all with logic)")
+    parser.add_argument("--corners", nargs="*", default=list(LIBERTY_CORNERS))
+    parser.add_argument("--jobs", type=int, default=os.cpu_count())
+    parser.add_argument("--limits", type=Path, default=LIMITS)
+    parser.add_argument("--out", type=Path, default=OUT)
+    args = parser.parse_args(argv)
+    try:
+        table = cells()
+        chosen = args.cells or list(table)
+        unknown = [name for name in chosen if name not in table]
+        if unknown:
+            raise CharacteriseError(f"no characterisation is written for {', '.join(unknown)}")
+        corners = [corner_of(name, args.limits) for name in args.corners]
+        jobs = [(table[name], arc, corner, EXTRACTED / f"{name}.spice", args.out / corner["name"] / name / arc.name)
+                for corner in corners for name in chosen for arc in table[name].arcs]
+        jobs += [(table[name], corner, EXTRACTED / f"{name}.spice", args.out / corner["name"] / name / "static")
+                 for corner in corners for name in chosen]
+        for name in chosen:
+            netlist_ports(EXTRACTED / f"{name}.spice", name)
+    except CharacteriseError as error:
+        print(f"characterise: error: {error}", file=sys.stderr)
+        return 1
+
+    # Run every arc, one ngspice process each
+    print(f"characterise: {len(jobs)} runs of {len(chosen)} cells at {', '.join(args.corners)} on {args.jobs} processes", flush=True)
+    started, results = time.monotonic(), {}
+    try:
+        with multiprocessing.Pool(args.jobs) as pool:
+            for done, (cell, arc, corner, tables, seconds) in enumerate(pool.imap_unordered(run, jobs), 1):
+                results.setdefault(corner, {}).setdefault(cell, {})[arc] = tables
+                print(f"  [{done}/{len(jobs)}] {corner} {cell} {arc}: {seconds:.1f} s", flush=True)
+    except CharacteriseError as error:
+        print(f"characterise: error: {error}", file=sys.stderr)
+        return 1
+    args.out.mkdir(parents=True, exist_ok=True)
+    for corner, found in results.items():
+        (args.out / f"{corner}.json").write_text(json.dumps(found, indent=1, sort_keys=True))
+    print(f"characterise: done in {time.monotonic() - started:.1f} s; tables in {args.out}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

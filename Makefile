@@ -49,6 +49,7 @@ views: cells characterise
 block: $(VENV)
 	mkdir -p $(BLOCK)
 	$(PY) flow/check_block.py flow/atoll_block.v --lef lef/atoll.lef --passes 12
+	$(PY) flow/simulate_ring.py flow/atoll_block.v --verilog verilog/atoll.v --work $(BLOCK)/ring
 	ATOLL_JOBS=$(JOBS) openroad -exit -no_init -no_splash flow/block.tcl 2>&1 | tee $(BLOCK)/openroad.log | grep -E '^(====|block:|\[ERROR|\[WARNING|Error)'
 	$(PY) flow/merge.py --def $(BLOCK)/atoll_block.def --lef $(TECH_LEF) --lef lef/atoll.lef --gds-dir build/gds --out $(BLOCK)/atoll_block.gds
 

@@ -32,8 +32,8 @@ behind each. When RESET_B rises, every token can move on at once.
 RESET_B reaches the ring through a buffer ``reset_root`` and six buffers ``reset_buf_0`` to
 ``reset_buf_5``, each driving at most six stages.
 
-Outside the ring, the ``atoll_c2_1`` instance ``join`` reads stages 3 and 19. Both are empty stages
-that read 0 during reset, so ``join`` is driven to 0 as well and starts known without a reset pin.
+Outside the ring, the ``atoll_c2_1`` instance ``join_stages`` reads stages 3 and 19. Both are empty stages
+that read 0 during reset, so ``join_stages`` is driven to 0 as well and starts known without a reset pin.
 
 Three tri-state buses of four ``atoll_tinv_1`` drivers each read ring stages. The enables come from
 tie cells. On each bus one enable is an ``atoll_tiehi_1`` and three are ``atoll_tielo_1``, so exactly

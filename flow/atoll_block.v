@@ -276,7 +276,7 @@ module atoll_block (RESET_B, STAGE0, STAGE1, STAGE2, STAGE3, STAGE4, STAGE5, STA
   atoll_buf_1 stage_out_29 (.A(c29), .Y(STAGE29));
   atoll_buf_1 stage_out_30 (.A(c30), .Y(STAGE30));
   atoll_buf_1 stage_out_31 (.A(c31), .Y(STAGE31));
-  atoll_c2_1 join (.A(c3), .B(c19), .Q(joined));
+  atoll_c2_1 join_stages (.A(c3), .B(c19), .Q(joined));
   atoll_buf_1 join_out (.A(joined), .Y(JOIN));
   atoll_tiehi_1 tie_0_0 (.HI(en0_0));
   atoll_tinv_1 drive_0_0 (.A(c0), .EN(en0_0), .Y(line0));

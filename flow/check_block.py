@@ -16,6 +16,18 @@ DECLARATION = re.compile(rf"(input|output|wire)\s+({NAMES})")
 INSTANCE = re.compile(rf"({NAME})\s+({NAME})\s*\((.*)\)", re.S)
 CONNECTION = re.compile(rf"\s*\.({NAME})\s*\(\s*({NAME})\s*\)\s*")
 
+# Reserved words of Verilog, which a simulator refuses as names even where OpenROAD takes them
+KEYWORDS = set("""
+always and assign automatic begin buf bufif0 bufif1 case casex casez cell cmos config deassign default defparam design
+disable edge else end endcase endconfig endfunction endgenerate endmodule endprimitive endspecify endtable endtask event
+for force forever fork function generate genvar highz0 highz1 if ifnone incdir include initial inout input instance
+integer join large liblist library localparam macromodule medium module nand negedge nmos nor noshowcancelled not notif0
+notif1 or output parameter pmos posedge primitive pull0 pull1 pulldown pullup pulsestyle_ondetect pulsestyle_onevent
+rcmos real realtime reg release repeat rnmos rpmos rtran rtranif0 rtranif1 scalared showcancelled signed small specify
+specparam strong0 strong1 supply0 supply1 table task time tran tranif0 tranif1 tri tri0 tri1 triand trior trireg unsigned
+use uwire vectored wait wand weak0 weak1 while wire wor xnor xor
+""".split())
+
 # Inputs and output of every cell the check can evaluate
 MODELS = {
     "atoll_inv_1": (("A",), "Y"),
@@ -136,6 +148,8 @@ def read_block(path, cells):
             for net in re.split(r"\s*,\s*", match[2]):
                 if net in block.kinds:
                     raise BlockError(f"{where}: {net} is declared twice")
+                if net in KEYWORDS:
+                    raise BlockError(f"{where}: net {net} is a Verilog keyword, which a simulator refuses")
 
                 # LVS matches net names without regard to case, so two such nets would merge there.
                 twin = next((other for other in block.kinds if other.lower() == net.lower()), None)
@@ -153,6 +167,8 @@ def read_block(path, cells):
             raise BlockError(f"{where}: instance {name} is of cell {cell}, which is no MACRO of the LEF")
         if name in block.instances:
             raise BlockError(f"{where}: instance {name} appears twice")
+        if name in KEYWORDS:
+            raise BlockError(f"{where}: instance {name} is a Verilog keyword, which a simulator refuses")
         pins = {}
         for connection in body.split(",") if body else []:
             pin = CONNECTION.fullmatch(connection)

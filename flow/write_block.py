@@ -69,7 +69,7 @@ def build():
     # Join two empty stages outside the ring
     empty = [stage for stage in range(STAGES) if not starts_high(stage)]
     first, second = empty[1], empty[len(empty) // 2 + 1]
-    net.add("atoll_c2_1", "join", A=stage_out[first], B=stage_out[second], Q=net.wire("joined"))
+    net.add("atoll_c2_1", "join_stages", A=stage_out[first], B=stage_out[second], Q=net.wire("joined"))
     net.add("atoll_buf_1", "join_out", A="joined", Y="JOIN")
 
     # Drive the tri-state buses

@@ -98,7 +98,7 @@ def test_reset_through_an_inverter_fails():
 
 def test_join_of_stages_with_unequal_reset_values_fails():
     assert check(CASES / "ring6_join_unequal.v") == (
-        1, "check_block FAILED: joined starts unknown: join (atoll_c2_1) reads A = 1 from c0, B = 0 from c3 "
+        1, "check_block FAILED: joined starts unknown: join_stages (atoll_c2_1) reads A = 1 from c0, B = 0 from c3 "
            "during reset")
 
 
@@ -199,3 +199,21 @@ def test_stage_that_changed_least_is_named_in_either_order(case):
         1, "check_block FAILED: ring stage ring_3 changed 2 times in 30 events, fewer than 6")
     assert check(CASES / case, "--events", "30") == (
         1, "check_block FAILED: ring stage dead_ring_0 changed 0 times in 30 events, fewer than 6")
+
+
+# OpenROAD took an instance named join, which Icarus Verilog then refused
+@pytest.mark.parametrize("old, new, what", [
+    ("atoll_c2_1 join_stages (", "atoll_c2_1 join (", "instance join"),
+    ("wire joined;", "wire table;", "net table"),
+])
+def test_verilog_keyword_as_a_name_fails(tmp_path, old, new, what):
+    text = BLOCK.read_text()
+    assert old in text
+    text = text.replace(old, new)
+    if what == "net table":
+        text = text.replace("(joined)", "(table)")
+    netlist = tmp_path / "atoll_block.v"
+    netlist.write_text(text)
+    code, result = check(netlist)
+    assert code == 1
+    assert result.endswith(f": {what} is a Verilog keyword, which a simulator refuses")

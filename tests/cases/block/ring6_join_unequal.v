@@ -22,6 +22,6 @@ module ring6_join_unequal (RESET_B, JOIN);
   atoll_c2r_1 ring_4 (.A(c3), .B(ack4), .RESET_B(reset_buffered), .Q(c4));
   atoll_inv_1 ack_5 (.A(c0), .Y(ack5));
   atoll_c2r_1 ring_5 (.A(c4), .B(ack5), .RESET_B(reset_buffered), .Q(c5));
-  atoll_c2_1 join (.A(c0), .B(c3), .Q(joined));
+  atoll_c2_1 join_stages (.A(c0), .B(c3), .Q(joined));
   atoll_buf_1 join_out (.A(joined), .Y(JOIN));
 endmodule

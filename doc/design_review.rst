@@ -12,7 +12,8 @@ resettable C-element ``atoll_c2r_1`` are built, and CI takes them through
 signoff's drc, abutment, lvs, pex, lef and original checks. The
 ``keeper_gated`` and ``c2r`` benches and the ``cut_keeper_enable`` and
 ``reset_ignored`` faults are built with the C-elements, and the OpenROAD test block with its
-resettable ring passes signoff's ``routed`` check. Where a finding waits for a part that is not
+resettable ring passes signoff's ``routed`` check, and the first release has Liberty and Verilog
+views. Where a finding waits for a part that is not
 built yet, the last column names that part. Parts of the plan that are not
 built yet are rows of ``signoff/pending``, which CI prints at the end of its
 run.
@@ -125,8 +126,9 @@ Findings
      - medium
      - ff stays, because the kit's IO library signs off the same +10 %
        excursion. It is stated as a timing corner with no lifetime claim.
-     - The characterisation work, which writes the ff Liberty as a timing
-       corner.
+     - Covered: ``lib/atoll_ff_3p60V_m40C.lib`` is written and signed off
+       as a timing corner, and ``doc/characterisation.rst`` states that ff
+       at 3.6 V lies above the 3.3 V gate rating with no lifetime claim.
    * - 10
      - Study cells in a ``cells`` configuration
      - As kind ``cells``, ``signoff/study.toml`` would hold the two study
@@ -145,8 +147,12 @@ Findings
      - high
      - Disable arcs carry transition tables, and the project compares the
        disable delay at one point with a second simulation.
-     - ``atoll_tinv_1`` is drawn and passes the drawn checks. The disable
-       arc and its second simulation come with the characterisation work.
+     - Covered: the disable arcs of ``atoll_tinv_1`` carry transition
+       tables, and OpenSTA reads the Liberty with no warning in signoff's
+       liberty check. ``python -m atoll.disable`` (run by
+       ``tests/test_disable.py``) compares both disable delays and both
+       transitions at 0.5 ns and 15 fF with a second simulation of its own,
+       and a copy with the two delays exchanged or one doubled fails it.
    * - 12
      - Tap spacing
      - ``tapcell -distance`` is a checkerboard distance. One tap every 40 um
@@ -295,8 +301,9 @@ above. Its findings are numbered on from the first round.
      - low
      - Rows ``c2r_released`` and ``lctrl_released`` release RESET_B in every
        input state, and the Liberty of ``atoll_c2r_1`` has RESET_B to Q arcs.
-     - Covered for the bench: ``c2r_released`` releases RESET_B in all four
-       input states of ``atoll_c2r_1``, and Q rises with A and B high and
-       stays low otherwise. The RESET_B to Q arcs come with the
-       characterisation work, and ``lctrl_released`` with
+     - Covered for ``atoll_c2r_1``: ``c2r_released`` releases RESET_B in
+       all four input states, and Q rises with A and B high and stays low
+       otherwise. Its Liberty has a RESET_B to Q clear arc from each
+       stored-high state and a rise arc when A and B are high, which
+       signoff's arcs check simulates again. ``lctrl_released`` comes with
        ``atoll_lctrl_1``.

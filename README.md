@@ -10,15 +10,15 @@ Cell names begin with `atoll_`. Every cell also has the supply pins VDD and VSS.
 
 | Cell | Pins | Function | Status |
 |---|---|---|---|
-| `atoll_inv_1` | A, Y | Y = !A | first release, drawn |
-| `atoll_buf_1` | A, Y | Y = A | first release, drawn |
-| `atoll_tiehi_1` | HI | 1 through a gate-protecting device | first release, drawn |
-| `atoll_tielo_1` | LO | 0 through a gate-protecting device | first release, drawn |
+| `atoll_inv_1` | A, Y | Y = !A | first release, drawn and characterised |
+| `atoll_buf_1` | A, Y | Y = A | first release, drawn and characterised |
+| `atoll_tiehi_1` | HI | 1 through a gate-protecting device | first release, drawn and characterised |
+| `atoll_tielo_1` | LO | 0 through a gate-protecting device | first release, drawn and characterised |
 | `atoll_tap_1` | none | substrate and NWell ties, row end | first release, drawn |
 | `atoll_fill_1`, `atoll_fill_2`, `atoll_fill_4` | none | filler without devices | first release, drawn |
-| `atoll_tinv_1` | A, EN, Y | Y = !A when EN is asserted, else high impedance | first release, drawn |
-| `atoll_c2_1` | A, B, Q | Q = C(A, B) with a gated keeper | first release, drawn |
-| `atoll_c2r_1` | A, B, RESET_B, Q | Q = C(A, B) with a gated keeper, cleared while RESET_B is low | first release, drawn |
+| `atoll_tinv_1` | A, EN, Y | Y = !A when EN is asserted, else high impedance | first release, drawn and characterised |
+| `atoll_c2_1` | A, B, Q | Q = C(A, B) with a gated keeper | first release, drawn and characterised |
+| `atoll_c2r_1` | A, B, RESET_B, Q | Q = C(A, B) with a gated keeper, cleared while RESET_B is low | first release, drawn and characterised |
 | `atoll_c2w_1` | A, B, Q | Q = C(A, B) with a weak keeper | second release |
 | `atoll_ac2_1` | A, B, Q | Q rises when A and B are 1 and falls when A is 0 | second release |
 | `atoll_c3_1` | A, B, C, Q | Q = C(A, B, C) | second release |
@@ -41,7 +41,9 @@ You need the following tools. Except for the Python packages, they must already 
 | Magic | extraction for LVS and parasitics |
 | Netgen | LVS comparison |
 | ngspice | characterisation and benches |
-| OpenROAD | placing and routing the test block |
+| OpenROAD | placing and routing the test block, and OpenSTA (`sta`) in signoff's Liberty check |
+| Yosys | signoff's Liberty check |
+| Icarus Verilog | the ring simulation and signoff's logic check |
 | Python 3.11 | the generator and the tests, with the packages pinned in `requirements.txt` |
 | `signoff` | sign-off of the library |
 
@@ -56,22 +58,23 @@ make
 make check
 ```
 
-`make` creates `.venv` from `requirements.txt` when it is missing or older than that file. It then builds every drawn cell into `build/gds/<cell>.gds` and writes the library abstract `build/lef/atoll.lef`, with one process per cell. Last, it checks the test block's netlist, places and routes the block with OpenROAD (`flow/block.tcl`) and writes its GDS, `build/block/atoll_block.gds`. The committed abstract `lef/atoll.lef` changes only through `make views`, and signoff's `rebuilt` check fails when it differs from the built one. `make check` runs the tests with pytest and then runs `signoff run signoff/atoll.toml`. By default both use every core of the machine. To use fewer, set `JOBS` (for example, `make check JOBS=2`).
+`make` creates `.venv` from `requirements.txt` when it is missing or older than that file. It then builds every drawn cell into `build/gds/<cell>.gds` and writes the library abstract `build/lef/atoll.lef`, with one process per cell. Next it extracts the cells with logic, characterises them in ngspice at tt, ss and ff, and writes the Liberty files into `build/lib` and the Verilog models into `build/verilog` (`doc/characterisation.rst`). Last, it checks the test block's netlist, simulates its ring in Icarus Verilog, places and routes the block with OpenROAD (`flow/block.tcl`) and writes its GDS, `build/block/atoll_block.gds`. The committed views `lef/atoll.lef`, `lib/*.lib` and `verilog/atoll.v` change only through `make views`, and signoff's `rebuilt` check fails when one differs from the built one. `make check` runs the tests with pytest and then runs `signoff run signoff/atoll.toml`. By default both use every core of the machine. To use fewer, set `JOBS` (for example, `make check JOBS=2`).
 
 | Target | Action |
 |---|---|
 | `all` | the default, same as `build` |
 | `build` | everything that `make` produces |
 | `cells` | layouts in `build/gds` and the LEF abstract in `build/lef` |
-| `views` | copies the built abstract over the committed `lef/atoll.lef` |
-| `block` | checks `flow/atoll_block.v`, places and routes it and writes the block's DEF, database and GDS in `build/block`, from the cells already built |
+| `characterise` | extracted netlists in `build/extracted`, tables in `build/characterise`, Liberty in `build/lib` and Verilog in `build/verilog` |
+| `views` | copies the built abstract, Liberty and Verilog over the committed views |
+| `block` | checks `flow/atoll_block.v`, simulates its ring, places and routes it and writes the block's DEF, database and GDS in `build/block`, from the cells and views already built |
 | `test` | pytest on `tests/` |
 | `signoff` | `signoff run signoff/atoll.toml` |
 | `check` | `test`, then `signoff` |
 | `mismatch` | writes `doc/mismatch.rst` from the report of the last signoff run |
 | `clean` | removes `build/` and the Python caches, and keeps `.venv` |
 
-`.ci/run` is the script that CI runs. It installs the missing system packages, checks that the tools above are present, then runs `make cells`, `make block` and `make check`, and prints the time of each stage. You can run it on your own machine with `bash .ci/run`.
+`.ci/run` is the script that CI runs. It installs the missing system packages, checks that the tools above are present, then runs `make cells`, `make characterise`, `make block` and `make check`, and prints the time of each stage. You can run it on your own machine with `bash .ci/run`.
 
 ## Sign-off
 
@@ -89,13 +92,13 @@ Every open item is a row of `signoff/pending`, with a key and a reason of a few 
 
 | Path | Holds |
 |---|---|
-| `atoll/` | the Python package: kit, template, netlist, place, route, draw, lef, generate, build, picture, the mismatch report (mismatch) and the second simulation of the keeper bench (crosscheck); characterise, liberty, verilog and effort come with later work |
+| `atoll/` | the Python package: kit, template, netlist, place, route, draw, lef, generate, build, picture, characterise, liberty, verilog, the datasheet table (datasheet), the mismatch report (mismatch) and the second simulations of the keeper bench (crosscheck) and of the disable arcs (disable); effort comes with later work |
 | `cells/` | the schematics, written directly in SPICE |
 | `lef/`, `lib/`, `verilog/` | committed views |
 | `benches/` | signoff benches |
 | `flow/` | test block netlist and its generator and check, OpenROAD script and its settings, GDS merge, block picture |
 | `signoff/` | configurations, locked limits copy, pending list |
-| `doc/` | user guide: template, cells, test block, mismatch report, design review; characterisation and studies come with later work |
+| `doc/` | user guide: template, cells, characterisation, test block, mismatch report, design review; studies come with later work |
 | `tests/` | pytest, with inputs written here in `tests/cases/`, files taken from elsewhere in `tests/fixtures/` and the planted faults in `tests/faults/` |
 | `.ci/run` | the CI script |
 | `build/` | generated layouts, netlists and signoff logs, not committed |

@@ -145,7 +145,7 @@ path delays from the typical Liberty at the second slew and second load of each 
 form, with the disable delays for the transitions to z.
 
 The test block's netlist is simulated in Icarus Verilog against these models with
-``python flow/simulate_ring.py`` (run by ``make check``). While RESET_B is low, every ring stage
+``python flow/simulate_ring.py`` (run by ``make block`` and by the tests). While RESET_B is low, every ring stage
 must leave x, with the four tokens that the reset sets. After RESET_B rises, the ring must pass its
 tokens around at least three times and keep the same token count.
 

@@ -173,13 +173,15 @@ def model_lines(corner):
     """The kit's models at a corner, loaded as signoff loads them."""
     models = kit_root() / "libs.tech/ngspice/models"
     process = corner["process"]
+
+    # The diode library has no skewed corners, so sf and fs take its typical one
     return [
         f".lib {models / 'cornerMOSlv.lib'} mos_{process}",
         f".lib {models / 'cornerMOShv.lib'} mos_{process}",
         f".lib {models / 'cornerRES.lib'} res_{corner['res']}",
         f".lib {models / 'cornerCAP.lib'} cap_{corner['cap']}",
         f".lib {models / 'cornerHBT.lib'} hbt_{corner['hbt']}",
-        f".lib {models / 'cornerDIO.lib'} dio_{process}",
+        f".lib {models / 'cornerDIO.lib'} dio_{process if process in ('ss', 'ff') else 'tt'}",
         f".include {models / 'sg13g2_bondpad.lib'}",
         f".temp {corner['temp']}",
     ]

@@ -3,6 +3,7 @@
 import klayout.db as db
 
 from .netlist import SUPPLIES
+from .template import snap, snap_up
 
 DBU = 0.001
 
@@ -83,15 +84,21 @@ def devices(drawing, geometry):
         pad = t.poly_pad
         drawing.add("GatPoly.drawing", centred(x, y, pad, pad))
         drawing.add("Cont.drawing", centred(x, y, t.cont, t.cont))
+        # Narrow the gate between the diffusions
+        # Poly over field adds to the input's wiring, so past each gate's end cap only a strip
+        # reaches the gate contact.
+        strip = t.poly_strip
         if "n" in sides:
             _, length, width = sides["n"]
-            top = y if "p" in sides else y + pad / 2
-            drawing.add("GatPoly.drawing", box(x - length / 2, t.n_bottom - t.gate_ext, x + length / 2, top))
+            end = snap_up(t.n_bottom + width + t.gate_ext)
+            drawing.add("GatPoly.drawing", box(x - length / 2, t.n_bottom - t.gate_ext, x + length / 2, end))
+            drawing.add("GatPoly.drawing", box(x - strip / 2, end - strip, x + strip / 2, y))
         if "p" in sides:
             _, length, width = sides["p"]
-            bottom = y if "n" in sides else y - pad / 2
+            start = snap(t.p_bottom - t.gate_ext)
             top = t.p_bottom + width + t.gate_ext
-            drawing.add("GatPoly.drawing", box(x - length / 2, bottom, x + length / 2, top))
+            drawing.add("GatPoly.drawing", box(x - length / 2, start, x + length / 2, top))
+            drawing.add("GatPoly.drawing", box(x - strip / 2, y, x + strip / 2, start + strip))
 
 
 def wires(drawing, routing):

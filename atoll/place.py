@@ -11,6 +11,7 @@ from .template import snap
 SEED = 1
 TIME_LIMIT = 20.0
 UNIT = 0.005
+ALIGNED = 2
 
 
 class PlaceError(Exception):
@@ -212,7 +213,24 @@ def place(cell, template, time_limit=TIME_LIMIT):
             model.add(high >= index[key])
         spread.append(high - low)
 
-    model.minimize(1000 * sum(pitch_vars) + sum(spread))
+    # Line up each signal net's P and N diffusion in one column
+    # A net whose P and N contacts share an x joins them with one straight Metal1 run, so that
+    # its wire does not cross the gate column past the gate contacts.
+    aligned = []
+    for c in range(columns):
+        for which in ("left", "right"):
+            for net in nets:
+                if net in SUPPLIES:
+                    continue
+                lower, upper = ends("n", c, which, net), ends("p", c, which, net)
+                if not lower or not upper:
+                    continue
+                a = model.new_bool_var("")
+                model.add(sum(lower) >= 1).only_enforce_if(a)
+                model.add(sum(upper) >= 1).only_enforce_if(a)
+                aligned.append(a)
+
+    model.minimize(1000 * sum(pitch_vars) + sum(spread) - ALIGNED * sum(aligned))
     solver = cp_model.CpSolver()
     solver.parameters.num_workers = 1
     solver.parameters.random_seed = SEED

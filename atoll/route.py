@@ -12,6 +12,8 @@ SEED = 1
 TIME_LIMIT = 5.0
 MAZE_ROUNDS = 60
 MARGIN_UM = 1.5
+NEAR_UM = 0.6
+COUPLING = 60
 
 
 class RouteError(Exception):
@@ -110,6 +112,12 @@ class Problem:
                 raise RouteError(f"{cell}: port {port} reaches no device", [port])
         self.nets = sorted(self.terms)
 
+        # Inputs reach only gates, outputs reach diffusion
+        kinds = {net: {term.kind for term in self.terms[net]} for net in self.ports}
+        inputs = [net for net in self.ports if kinds[net] == {"gate"}]
+        outputs = [net for net in self.ports if "diffusion" in kinds[net]]
+        self.facing = [(a, b) for a in inputs for b in outputs]
+
         # Nodes and edges with their costs
         self.m2_cols = [c for c in range(ncol) if grid.xs[c] in grid.m2]
         self.nodes = [("m1", c, k) for c in range(ncol) for k in range(top + 1)]
@@ -184,6 +192,24 @@ class Problem:
             self.pin_runs[port] = runs
             nodes = sorted({self.edges[i][1] for i in runs} | {self.edges[i][2] for i in runs})
             self.terms[port].append(Terminal(port, nodes, kind="pin"))
+
+    def neighbours(self):
+        """Pairs of nodes whose metal would run side by side: one track apart, or one column within reach."""
+        xs = self.grid.xs
+        pairs = []
+        for layer, c, k in self.nodes:
+            if layer == "m1":
+                if k + 1 <= self.top:
+                    pairs.append((("m1", c, k), ("m1", c, k + 1)))
+                for d in range(c + 1, len(xs)):
+                    if xs[d] - xs[c] > NEAR_UM:
+                        break
+                    pairs.append((("m1", c, k), ("m1", d, k)))
+            else:
+                for d in self.m2_cols:
+                    if 0 < xs[d] - xs[c] <= NEAR_UM:
+                        pairs.append((("m2", c, k), ("m2", d, k)))
+        return pairs
 
     def stub_edges(self, term):
         """Edges inside a supply stub."""
@@ -525,6 +551,16 @@ def _model(problem):
 
     costs = [problem.edges[index][3] * e for (net, index), e in edge_var.items()]
     costs += [5 * v for v in use.values()]
+
+    # Keep inputs away from the outputs they drive
+    # Metal beside its own output couples an input to the opposite edge, which counts twice in its delay.
+    for first, second in problem.neighbours():
+        for net_in, net_out in problem.facing:
+            for a, b in ((first, second), (second, first)):
+                if (net_in, a) in use and (net_out, b) in use:
+                    near = model.new_bool_var("")
+                    model.add(near >= use[net_in, a] + use[net_out, b] - 1)
+                    costs.append(COUPLING * near)
     model.minimize(sum(costs))
     return model, {"use": use, "edge": edge_var, "flow": flows, "ends": ends}
 
@@ -609,7 +645,8 @@ def _read(problem, variables, solver):
                 shapes["m2_edges"].add((a[1:], b[1:]))
             else:
                 shapes["vias"].add(a[1:])
-        result.nets[net] = shapes
+        result.nets[net] = _connected(problem, net, shapes)
+        shapes = result.nets[net]
         contacts = set()
         for term in problem.terms[net]:
             if term.kind == "diffusion":
@@ -625,6 +662,40 @@ def _read(problem, variables, solver):
             e = variables["edge"].get((port, index))
             if e is not None and solver.value(e):
                 _, a, b, _ = problem.edges[index]
-                chosen.append((a[1:], b[1:]))
+                if (a[1:], b[1:]) in result.nets[port]["m1_edges"]:
+                    chosen.append((a[1:], b[1:]))
         result.pins[port] = chosen
     return result
+
+
+def _connected(problem, net, shapes):
+    """The metal of a net that its terminals reach.
+
+    A solution that is feasible but not optimal may hold wire that touches nothing, and a pin
+    drawn on such wire would be cut off from its net.
+    """
+    links = {}
+    for a, b in shapes["m1_edges"]:
+        links.setdefault(("m1", *a), []).append(("m1", *b))
+        links.setdefault(("m1", *b), []).append(("m1", *a))
+    for a, b in shapes["m2_edges"]:
+        links.setdefault(("m2", *a), []).append(("m2", *b))
+        links.setdefault(("m2", *b), []).append(("m2", *a))
+    for node in shapes["vias"]:
+        links.setdefault(("m1", *node), []).append(("m2", *node))
+        links.setdefault(("m2", *node), []).append(("m1", *node))
+    used = {("m1", *node) for node in shapes["m1"]} | {("m2", *node) for node in shapes["m2"]}
+    seen = [node for term in problem.terms[net] if term.kind != "pin" for node in term.nodes if node in used]
+    reached = set(seen)
+    while seen:
+        for other in links.get(seen.pop(), []):
+            if other not in reached:
+                reached.add(other)
+                seen.append(other)
+    return {
+        "m1": {node[1:] for node in reached if node[0] == "m1"},
+        "m2": {node[1:] for node in reached if node[0] == "m2"},
+        "m1_edges": {(a, b) for a, b in shapes["m1_edges"] if ("m1", *a) in reached},
+        "m2_edges": {(a, b) for a, b in shapes["m2_edges"] if ("m2", *a) in reached},
+        "vias": {node for node in shapes["vias"] if ("m1", *node) in reached},
+    }

@@ -106,6 +106,7 @@ class Template:
         self.gate_track = min(k for k in range(self.tracks) if k * self.m1_pitch >= middle - 1e-9)
         self.gate_contact_y = snap(self.gate_track * self.m1_pitch)
         self.poly_pad = snap_up(self.cont + 2 * self.cont_in_poly)
+        self.poly_strip = self.poly_pad
 
         # Contacted and uncontacted gate pitches
         self.contacted = {

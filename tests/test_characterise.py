@@ -184,3 +184,13 @@ def test_datasheet_of_a_garbled_table_fails():
     libraries["tt"] = text[:second + 1] + "0.1, 0.1, 0.1x, " + text[second + 1:]
     with pytest.raises(CharacteriseError, match="no readable entry"):
         datasheet.render(libraries)
+
+
+# The kit's diode library has tt, ss and ff sections only
+@pytest.mark.parametrize("name, section", [("tt", "dio_tt"), ("ss", "dio_ss"), ("ff", "dio_ff"), ("sf", "dio_tt"), ("fs", "dio_tt")])
+def test_model_lines_name_a_diode_section_the_kit_has(name, section):
+    lines = characterise.model_lines(characterise.corner_of(name))
+    found = [line.split()[-1] for line in lines if "cornerDIO.lib" in line]
+    assert found == [section]
+    library = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models/cornerDIO.lib").read_text()
+    assert re.search(rf"^\.lib\s+{section}\s*$", library, re.M | re.I)

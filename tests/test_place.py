@@ -39,3 +39,12 @@ def test_unequal_widths_share_as_many_joins_and_width_in_either_order(tech):
     assert narrow_wide.joins == wide_narrow.joins == [{"n": "share", "p": "share"}]
     assert shared(narrow_wide) == shared(wide_narrow) == 2
     assert geometry_nw.width == geometry_wn.width == 2.88
+
+
+# P and N contacts of one output in one column
+def test_inverter_output_contacts_share_a_column(tech):
+    cell = netlist.read(ROOT / "cells" / "atoll_inv_1.spice")
+    placement = place.place(cell, tech)
+    column = placement.columns[0]
+    n, p = column["n"], column["p"]
+    assert (n.left, p.left) == ("Y", "Y") or (n.right, p.right) == ("Y", "Y")

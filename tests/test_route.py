@@ -98,3 +98,41 @@ def test_gates_at_exactly_metal1_spacing_route(tech, count_pieces):
     assert sorted(routing.nets) == ["A", "B"]
     assert {net: count_pieces(routing, net, tech.tracks) for net in routing.nets} == {"A": 1, "B": 1}
     assert {port: bool(routing.pins[port]) for port in ("A", "B")} == {"A": True, "B": True}
+
+
+# Wiring of an input beside its own output
+def test_inverter_input_keeps_away_from_its_output(tech):
+    cell = netlist.read(ROOT / "cells" / "atoll_inv_1.spice")
+    geometry = place.locate(place.place(cell, tech), tech)
+    routing = route.route(cell.name, geometry, tech, cell.ports)
+    xs = routing.grid.xs
+    near = [(a, b) for a in routing.nets["A"]["m1"] for b in routing.nets["Y"]["m1"]
+            if a[1] == b[1] and abs(xs[a[0]] - xs[b[0]]) <= route.NEAR_UM
+            or a[0] == b[0] and abs(a[1] - b[1]) == 1]
+    assert near == []
+
+
+def test_coupling_pairs_are_one_track_apart_or_one_column_within_reach(tech):
+    cell = netlist.read(ROOT / "cells" / "atoll_inv_1.spice")
+    problem = route.Problem(cell.name, place.locate(place.place(cell, tech), tech), tech, cell.ports)
+    assert problem.facing == [("A", "Y")]
+    xs = problem.grid.xs
+    for a, b in problem.neighbours():
+        assert a[0] == b[0]
+        same_column = a[1] == b[1] and b[2] == a[2] + 1
+        same_track = a[2] == b[2] and 0 < xs[b[1]] - xs[a[1]] <= route.NEAR_UM
+        assert same_column or same_track, (a, b)
+
+
+# Wire left over by a solution that is feasible but not optimal
+def test_wire_that_touches_no_terminal_is_dropped(tech):
+    cell = netlist.read(ROOT / "cells" / "atoll_inv_1.spice")
+    problem = route.Problem(cell.name, place.locate(place.place(cell, tech), tech), tech, cell.ports)
+    gate = next(term for term in problem.terms["A"] if term.kind == "gate").nodes[0]
+    _, c, k = gate
+    island = (c + 2, 3), (c + 2, 4)
+    shapes = {"m1": {(c, k), (c + 1, k), *island}, "m2": set(), "m1_edges": {((c, k), (c + 1, k)), island},
+              "m2_edges": set(), "vias": set()}
+    kept = route._connected(problem, "A", shapes)
+    assert kept["m1"] == {(c, k), (c + 1, k)}
+    assert kept["m1_edges"] == {((c, k), (c + 1, k))}

@@ -57,7 +57,7 @@ module atoll_inv_1 (A, Y);
   not inverter (Y, A);
 
   specify
-    (A => Y) = (0.111607, 0.0921573);
+    (A => Y) = (0.108958, 0.0895591);
   endspecify
 endmodule
 `endcelldefine
@@ -72,7 +72,7 @@ module atoll_buf_1 (A, Y);
   buf driver (Y, A);
 
   specify
-    (A => Y) = (0.190718, 0.20591);
+    (A => Y) = (0.189576, 0.2048);
   endspecify
 endmodule
 `endcelldefine
@@ -87,8 +87,8 @@ module atoll_tinv_1 (A, EN, Y);
   notif1 driver (Y, A, EN);
 
   specify
-    (A => Y) = (0.204318, 0.120085);
-    (EN => Y) = (0.178983, 0.0868721, 0.168255, 0.178983, 0.273588, 0.0868721);  // 01, 10, 0z, z1, 1z, z0
+    (A => Y) = (0.209676, 0.12189);
+    (EN => Y) = (0.215943, 0.0798343, 0.118821, 0.215943, 0.334309, 0.0798343);  // 01, 10, 0z, z1, 1z, z0
   endspecify
 endmodule
 `endcelldefine
@@ -103,8 +103,8 @@ module atoll_c2_1 (A, B, Q);
   atoll_c2_udp state (Q, A, B);
 
   specify
-    (A => Q) = (0.58535, 0.526388);
-    (B => Q) = (0.627706, 0.569551);
+    (A => Q) = (0.553571, 0.496588);
+    (B => Q) = (0.586317, 0.5282);
   endspecify
 endmodule
 `endcelldefine
@@ -119,9 +119,9 @@ module atoll_c2r_1 (A, B, RESET_B, Q);
   atoll_c2r_udp state (Q, A, B, RESET_B);
 
   specify
-    (A => Q) = (0.573806, 0.54886);
-    (B => Q) = (0.594914, 0.566829);
-    (RESET_B => Q) = (0.582925, 0.601265);
+    (A => Q) = (0.567163, 0.545172);
+    (B => Q) = (0.589639, 0.566044);
+    (RESET_B => Q) = (0.574, 0.59856);
   endspecify
 endmodule
 `endcelldefine

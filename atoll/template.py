@@ -164,6 +164,7 @@ class Template:
             ("pSD top", self.psd_top, "pSD.i1 above the highest P diffusion"),
             ("ThickGateOx margin", self.tgo_margin, "past top and bottom of the cell"),
             ("Gate contact height", self.gate_contact_y, "first Metal1 track above the middle of the gap"),
+            ("Gate strip across the gap", self.poly_strip, "the gate contact's poly pad, Cnt.a plus Cnt.d on each side"),
             ("Wire width", self.wire, "Via1 plus V1.c on each side, at least 0.21 um for pins"),
             ("Contacted gate pitch, N", self.contacted["n"], "L plus Cnt.f on each side plus Cnt.a"),
             ("Contacted gate pitch, P", self.contacted["p"], "L plus Cnt.f on each side plus Cnt.a"),

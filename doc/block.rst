@@ -129,7 +129,7 @@ Results
 =======
 
 The figures below are from ``make block JOBS=8`` and ``signoff run signoff/atoll.toml -j 8`` at
-commit bed28d7 on 8 cores.
+commit 6a92120 on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -143,23 +143,23 @@ commit bed28d7 on 8 cores.
    * - Taps and end cells
      - 42 taps and 24 end cells, all ``atoll_tap_1``
    * - Fill
-     - 362 (246 ``atoll_fill_4``, 68 ``atoll_fill_2``, 48 ``atoll_fill_1``)
+     - 360 (252 ``atoll_fill_4``, 52 ``atoll_fill_2``, 56 ``atoll_fill_1``)
    * - Instances in the block
-     - 584
+     - 582
    * - Core area
      - 6,677 um² (110.40 um by 60.48 um), 12 rows
    * - Utilisation
      - 0.529 for the netlist's cells, 0.577 with taps and end cells
    * - Detailed-route iterations
-     - 2, with 5 and 0 violations
+     - 2, with 12 and 0 violations
    * - Final violations
      - 0
    * - Wire length
-     - 2,552 um on Metal2 and Metal3, 658 vias
+     - 2,576 um on Metal2 and Metal3, 655 vias
    * - OpenROAD run time
-     - 5.2 s, of which detailed routing took 4.9 s
+     - 6.7 s, of which detailed routing took 6.3 s
    * - signoff ``routed``
-     - 12 s. Every row cell in the block as now drawn, KLayout DRC with no violation, LVS
+     - 16 s. Every row cell in the block as now drawn, KLayout DRC with no violation, LVS
        with 1,102 devices matched.
 
 signoff's ``routed`` check does not judge the block's timing, antennas or metal density.

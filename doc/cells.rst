@@ -181,7 +181,7 @@ drives into X turns from sinking to sourcing is the loop's metastable point, and
 distance of that point from either rail is the trip. Every flag is read at a fixed time, so a
 miss prints 0 and the run still gives its other figures.
 
-The table gives the figures of ``signoff run signoff/atoll.toml`` at commit 15176c4. The limits
+The table gives the figures of ``signoff run signoff/atoll.toml -j 8`` at commit 6a92120. The limits
 are those of the specification (``gated_written``, ``gated_held``, ``gated_write_margin`` and
 ``gated_hold_margin``).
 
@@ -197,31 +197,31 @@ are those of the specification (``gated_written``, ``gated_held``, ``gated_write
    * - tt, 3.3 V, 25 C
      - 1
      - 1
-     - 0.730
+     - 0.711
      - 0.474
    * - ss, 3.0 V, 125 C
      - 1
      - 1
-     - 0.912
+     - 0.887
      - 0.488
    * - ff, 3.6 V, -40 C
      - 1
      - 1
-     - 0.626
+     - 0.609
      - 0.466
    * - sf, 3.0 V, 25 C
      - 1
      - 1
-     - 0.725
+     - 0.707
      - 0.489
    * - fs, 3.0 V, 25 C
      - 1
      - 1
-     - 0.834
+     - 0.816
      - 0.459
 
 Over 100 mismatch samples at tt every sample is written and held. At 3 sigma ``write_ns`` lies
-between 0.703 and 0.758 ns (limits 0.05 and 2.5 ns) and ``hold_trip`` between 0.467 and 0.479 of
+between 0.680 and 0.739 ns (limits 0.05 and 2.5 ns) and ``hold_trip`` between 0.467 and 0.479 of
 VDD (limit at least 0.30). ``doc/mismatch.rst`` gives the fractions and margins of the same run.
 The test ``tests/test_crosscheck.py`` compares ``write_ns`` and ``hold_trip`` at tt with a plain
 transient and with a bisection of 10 ns transients on the start distance of X.
@@ -309,7 +309,7 @@ at half the supply, in the states that held a 1. RESET_B then rises in every inp
 10 % of VSS for 10 ns in the other states. ``held`` and ``hold_trip`` are found with RESET_B high,
 as in the keeper bench.
 
-The table gives the figures of ``signoff run signoff/atoll.toml`` at commit 15176c4. The limits
+The table gives the figures of ``signoff run signoff/atoll.toml -j 8`` at commit 6a92120. The limits
 are those of the specification (``c2r_cleared``, ``c2r_released``, ``c2r_held``,
 ``c2r_reset_margin`` and ``c2r_hold_margin``).
 
@@ -327,34 +327,34 @@ are those of the specification (``c2r_cleared``, ``c2r_released``, ``c2r_held``,
      - 1
      - 1
      - 1
-     - 1.333
+     - 1.328
      - 0.473
    * - ss, 3.0 V, 125 C
      - 1
      - 1
      - 1
-     - 1.701
+     - 1.693
      - 0.486
    * - ff, 3.6 V, -40 C
      - 1
      - 1
      - 1
-     - 1.155
+     - 1.153
      - 0.464
    * - sf, 3.0 V, 25 C
      - 1
      - 1
      - 1
-     - 1.336
+     - 1.332
      - 0.488
    * - fs, 3.0 V, 25 C
      - 1
      - 1
      - 1
-     - 1.458
+     - 1.452
      - 0.458
 
-Over 100 mismatch samples at tt, ``reset_ns`` lies between 1.314 and 1.353 ns at 3 sigma (limits
+Over 100 mismatch samples at tt, ``reset_ns`` lies between 1.310 and 1.350 ns at 3 sigma (limits
 0.05 and 2.5 ns) and ``hold_trip`` between 0.464 and 0.478 of VDD (limit at least 0.30).
 
 The planted fault ``reset_ignored`` ties the RESET_B inputs of both NAND2 gates high, so each

@@ -154,8 +154,8 @@ Figures
 
 The table gives one point of each main arc, at 0.2 ns input slew and 15 fF load, for each corner.
 The energy is the mean of the rise and the fall entries. The figures are from the committed
-Liberty files, which ``make characterise JOBS=8`` rebuilt unchanged at commit bed28d7, and the
-table is made from them by ``python -m atoll.datasheet``.
+Liberty files, written by ``make views JOBS=8`` at commit 6a92120, and the table is made from them
+by ``python -m atoll.datasheet``.
 
 .. include:: characterisation_table.rst
 

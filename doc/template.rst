@@ -9,7 +9,7 @@ the VDD rail.
 The generator reads every rule value from the kit's ``sg13g2_tech_default.json``, every layer from
 the kit's ``sg13g2.lyp`` and the two routing pitches from the kit's technology LEF, so no number of
 the kit is typed into the project. The values below are the ones that ``python -m atoll.template``
-printed at commit 59c26e0.
+printed at commit 59c26e0, and the gate strip, which came later, as it prints now.
 
 .. figure:: atoll_inv_1.svg
    :width: 40%
@@ -80,6 +80,11 @@ Values
    * - Gate contacts
      - y = 2.52
      - on the first Metal1 track above the middle of the gap
+   * - Gate strip
+     - 0.30
+     - between the end caps (Gat.c) and the gate contact the gate poly narrows to the contact's
+       poly pad (Cnt.a plus Cnt.d on each side), because poly over the field adds to the input's
+       wiring
    * - Wires
      - 0.21
      - Metal1 and Metal2 wires are 0.21 um wide, with 0.29 um pads at contacts and vias for the

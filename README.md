@@ -82,6 +82,8 @@ The last line that `signoff` prints is the verdict. Only SIGNOFF PASS means that
 
 The keeper bench `benches/keeper_gated.sp` runs on the extracted `atoll_c2_1` at all five corners and over 100 mismatch samples at tt. After a signoff run, `make mismatch` writes the fractions of samples written and held, the 3-sigma margins and every sample that missed into `doc/mismatch.rst`. The test `tests/test_crosscheck.py` compares the bench's `write_ns` and `hold_trip` at tt with a second simulation of the same netlist (`python -m atoll.crosscheck`).
 
+The fanout-of-4 bench `benches/fo4.py` measures the extracted `atoll_inv_1` with and without its wiring capacitors at every corner, for the row `inv_fo4_wiring`. `python -m atoll.comparison` measures ATOLL's cells and the kit's nearest cells on the same benches and writes the table of `doc/comparison.rst`.
+
 `signoff/atoll.toml` tells signoff where the views of each cell are. It includes `signoff/atoll.limits.toml`, which holds the kind, the kit, the corners, the cell list and the bench limits. That file is a locked copy of the project's specification and must not be edited, because signoff's `lock` check compares it byte for byte with the specification.
 
 ## Open items
@@ -92,13 +94,13 @@ Every open item is a row of `signoff/pending`, with a key and a reason of a few 
 
 | Path | Holds |
 |---|---|
-| `atoll/` | the Python package: kit, template, netlist, place, route, draw, lef, generate, build, picture, characterise, liberty, verilog, the datasheet table (datasheet), the mismatch report (mismatch) and the second simulations of the keeper bench (crosscheck) and of the disable arcs (disable); effort comes with later work |
+| `atoll/` | the Python package: kit, template, netlist, place, route, draw, lef, generate, build, picture, characterise, liberty, verilog, the datasheet table (datasheet), the comparison with the kit's cells (comparison), the mismatch report (mismatch) and the second simulations of the keeper bench (crosscheck) and of the disable arcs (disable); effort comes with later work |
 | `cells/` | the schematics, written directly in SPICE |
 | `lef/`, `lib/`, `verilog/` | committed views |
 | `benches/` | signoff benches |
 | `flow/` | test block netlist and its generator and check, OpenROAD script and its settings, GDS merge, block picture |
 | `signoff/` | configurations, locked limits copy, pending list |
-| `doc/` | user guide: template, cells, characterisation, test block, mismatch report, design review; studies come with later work |
+| `doc/` | user guide: template, cells, characterisation, test block, comparison with the kit's cells, mismatch report, design review; studies come with later work |
 | `tests/` | pytest, with inputs written here in `tests/cases/`, files taken from elsewhere in `tests/fixtures/` and the planted faults in `tests/faults/` |
 | `.ci/run` | the CI script |
 | `build/` | generated layouts, netlists and signoff logs, not committed |

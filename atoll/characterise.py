@@ -360,10 +360,7 @@ def run_arc(job):
     cell, arc, corner, netlist, folder = job
     started = time.monotonic()
     folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(spiceinit())
+    fresh_folder(folder)
     points = [(slew, load) for slew in SLEWS for load in LOADS]
     ports = netlist_ports(netlist, cell.name)
     (folder / "arc.sp").write_text(deck(cell, ports, arc, corner, netlist, points))
@@ -414,10 +411,7 @@ def run_static(job):
     cell, corner, netlist, folder = job
     started = time.monotonic()
     folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(spiceinit())
+    fresh_folder(folder)
     ports = netlist_ports(netlist, cell.name)
     (folder / "static.sp").write_text(static_deck(cell, ports, corner, netlist))
     text = ngspice(folder, "static.sp", f"{cell.name} leakage at {corner['name']}")
@@ -433,6 +427,14 @@ def run_static(job):
         fall = -charge(time_, amperes, 5.5e-9, time_[-1]) / corner["vdd"]
         result["output_capacitance"] = {"Y": [rise, fall]}
     return cell.name, "static", corner["name"], result, time.monotonic() - started
+
+
+def fresh_folder(folder):
+    """An empty run folder with ngspice's start-up file."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(spiceinit())
 
 
 def ngspice(folder, deck_name, what):

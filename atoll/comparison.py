@@ -16,6 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import characterise
 from .characterise import (OPTIONS, STORAGE, CharacteriseError, c_element_states, corner_of, crossing, kit_root,
                            model_lines, netlist_ports, ramp, spiceinit)
 
@@ -271,19 +272,11 @@ def bench_deck(side, corner, netlist, ports, inverter, inverter_netlist, inverte
 
 
 def read_columns(path, count):
-    """The columns of a wrdata file: time, then one voltage or current per column."""
+    """The columns of a wrdata file, read as the characteriser reads them."""
     try:
-        values = np.array(Path(path).read_text().split(), dtype=float)
-    except OSError:
-        raise ComparisonError(f"ngspice wrote no {path}") from None
-    except ValueError:
-        raise ComparisonError(f"{path} holds a line that is not numbers") from None
-    if values.size == 0 or values.size % count:
-        raise ComparisonError(f"{path} is cut off: {values.size} values, not rows of {count}")
-    data = values.reshape(-1, count).T
-    if not np.isfinite(data).all():
-        raise ComparisonError(f"{path} holds a value that is not finite")
-    return data
+        return characterise.read_columns(path, count)
+    except CharacteriseError as error:
+        raise ComparisonError(str(error)) from None
 
 
 def window_charge(time, amperes, start, stop):

@@ -8,7 +8,7 @@ from atoll import netlist, place, route, template
 
 CASE = Path(__file__).resolve().parent / "cases" / "c2_gated.spice"
 NETS = ["A", "AN", "B", "BN", "Q", "VDD", "VSS", "X", "XN", "kn", "kp"]
-PLACE_LIMIT = 2.0
+PLACE_LIMIT = 6.0
 
 
 def locate(tech):

@@ -1,6 +1,6 @@
-==============================
+===============================
 Comparison with the kit's cells
-==============================
+===============================
 
 This page sets ATOLL's cells beside the nearest cells of the kit's own standard-cell library,
 ``sg13g2_stdcell``. Both sides are measured the same way, on the netlists that ``signoff extract``

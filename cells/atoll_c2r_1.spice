@@ -18,7 +18,7 @@ XMNS2 X BN sn VSS sg13_hv_nmos w=1.00u l=0.60u
 XMNX XN X VSS VSS sg13_hv_nmos w=0.50u l=0.60u
 XMPX XN X VDD VDD sg13_hv_pmos w=1.00u l=0.50u
 * Gated keeper from XN back to X, gating devices next to X
-XMPK kp XN VDD VDD sg13_hv_pmos w=1.00u l=0.50u
+XMPK kp XN VDD VDD sg13_hv_pmos w=0.50u l=0.50u
 XMPKA X AN kp VDD sg13_hv_pmos w=0.50u l=0.50u
 XMPKB X BN kp VDD sg13_hv_pmos w=0.50u l=0.50u
 XMNK kn XN VSS VSS sg13_hv_nmos w=0.50u l=0.60u

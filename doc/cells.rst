@@ -270,13 +270,6 @@ RESET_B next to the rail, because RESET_B changes only at reset and A and B chan
      - A or B, and RESET_B, parallel pull-up of AN and BN
      - 1.00/0.50
      - each alone pulls up as hard as the 1.00 um PMOS of that input inverter
-   * - XMPK
-     - XN, keeper pull-up at VDD
-     - 1.00/0.50
-     - twice the width of the device in ``atoll_c2_1``, so that its VDD contact reaches a second P
-       track and leaves the lowest P track free for the wires that cross the cell there. At
-       0.50 um the generator found no routing for this cell at any width it tried. The keeper's
-       pull-up strength is still set by the 0.50 um gating devices in series with it.
    * - all others
      - stack, XN inverter, keeper, output inverter
      - as in ``atoll_c2_1``

@@ -119,9 +119,9 @@ module atoll_c2r_1 (A, B, RESET_B, Q);
   atoll_c2r_udp state (Q, A, B, RESET_B);
 
   specify
-    (A => Q) = (0.567163, 0.545172);
-    (B => Q) = (0.589639, 0.566044);
-    (RESET_B => Q) = (0.574, 0.59856);
+    (A => Q) = (0.558135, 0.536146);
+    (B => Q) = (0.580636, 0.557421);
+    (RESET_B => Q) = (0.566546, 0.590511);
   endspecify
 endmodule
 `endcelldefine

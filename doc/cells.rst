@@ -302,7 +302,7 @@ at half the supply, in the states that held a 1. RESET_B then rises in every inp
 10 % of VSS for 10 ns in the other states. ``held`` and ``hold_trip`` are found with RESET_B high,
 as in the keeper bench.
 
-The table gives the figures of ``signoff run signoff/atoll.toml -j 8`` at commit 6a92120. The limits
+The table gives the figures of ``signoff run signoff/atoll.toml -j 8`` at commit 75bee5e. The limits
 are those of the specification (``c2r_cleared``, ``c2r_released``, ``c2r_held``,
 ``c2r_reset_margin`` and ``c2r_hold_margin``).
 
@@ -320,35 +320,35 @@ are those of the specification (``c2r_cleared``, ``c2r_released``, ``c2r_held``,
      - 1
      - 1
      - 1
-     - 1.328
-     - 0.473
+     - 1.317
+     - 0.474
    * - ss, 3.0 V, 125 C
      - 1
      - 1
      - 1
-     - 1.693
-     - 0.486
+     - 1.677
+     - 0.488
    * - ff, 3.6 V, -40 C
      - 1
      - 1
      - 1
-     - 1.153
-     - 0.464
+     - 1.144
+     - 0.466
    * - sf, 3.0 V, 25 C
      - 1
      - 1
      - 1
-     - 1.332
-     - 0.488
+     - 1.321
+     - 0.489
    * - fs, 3.0 V, 25 C
      - 1
      - 1
      - 1
-     - 1.452
-     - 0.458
+     - 1.440
+     - 0.459
 
-Over 100 mismatch samples at tt, ``reset_ns`` lies between 1.310 and 1.350 ns at 3 sigma (limits
-0.05 and 2.5 ns) and ``hold_trip`` between 0.464 and 0.478 of VDD (limit at least 0.30).
+Over 100 mismatch samples at tt, ``reset_ns`` lies between 1.299 and 1.339 ns at 3 sigma (limits
+0.05 and 2.5 ns) and ``hold_trip`` between 0.466 and 0.479 of VDD (limit at least 0.30).
 
 The planted fault ``reset_ignored`` ties the RESET_B inputs of both NAND2 gates high, so each
 NAND2 acts as an inverter, and the bench must then print ``cleared`` = 0.

@@ -7,8 +7,9 @@ import re
 import shutil
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
+
+from . import characterise
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "atoll_tinv_1"
@@ -19,8 +20,6 @@ LIMITS = ROOT / "signoff/atoll.limits.toml"
 WORK = ROOT / "build/disable"
 CORNER = "tt"
 
-KIT = "ihp-sg13g2"
-OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
 TIMEOUT = 300
 
 # Table point and units
@@ -170,24 +169,11 @@ def read_liberty(path, corner):
 # Read the corner, kit and netlist
 
 def read_corner(path=LIMITS):
+    """The tt corner of the limits file, with the kit's models loaded as the characteriser loads them."""
     try:
-        corners = tomllib.loads(Path(path).read_text()).get("corner", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DisableError(f"cannot read limits {path}: {error}") from None
-    found = [corner for corner in corners if corner.get("name") == CORNER]
-    keys = ("process", "vdd", "temp", "res", "cap", "hbt")
-    if len(found) != 1 or any(key not in found[0] for key in keys):
-        raise DisableError(f"limits {path} give no complete {CORNER} corner")
-    return found[0]
-
-
-def kit_root():
-    if "PDK_ROOT" not in os.environ:
-        raise DisableError("PDK_ROOT is not set")
-    root = Path(os.environ["PDK_ROOT"]) / KIT
-    if not (root / "libs.tech/ngspice/models/cornerMOShv.lib").is_file():
-        raise DisableError(f"kit {KIT} has no ngspice models under {os.environ['PDK_ROOT']}")
-    return root
+        return characterise.corner_of(CORNER, path)
+    except characterise.CharacteriseError as error:
+        raise DisableError(str(error)) from None
 
 
 def check_netlist(path):
@@ -202,20 +188,16 @@ def check_netlist(path):
 
 # Write the deck
 
-def deck(root, netlist, corner, slew, load):
+def deck(netlist, corner, slew, load):
     """Both disable edges on two copies of the cell, with EN falling once."""
-    models = root / "libs.tech/ngspice/models"
     vdd, ramp = corner["vdd"], slew / SLEW_SPAN
+    try:
+        models = characterise.model_lines(corner)
+    except characterise.CharacteriseError as error:
+        raise DisableError(str(error)) from None
     lines = [
         f"* {CELL} disable delays at {CORNER}, slew {slew * 1e9:g} ns, load {load * 1e15:g} fF",
-        f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
-        f".lib {models}/cornerMOShv.lib mos_{corner['process']}",
-        f".lib {models}/cornerRES.lib res_{corner['res']}",
-        f".lib {models}/cornerCAP.lib cap_{corner['cap']}",
-        f".lib {models}/cornerHBT.lib hbt_{corner['hbt']}",
-        f".lib {models}/cornerDIO.lib dio_{corner['process']}",
-        f".include {models}/sg13g2_bondpad.lib",
-        f".temp {corner['temp']}",
+        *models,
         f".include {Path(netlist).resolve()}",
         f"vvdd vdd 0 {vdd}",
         "vvss vss 0 0",
@@ -250,11 +232,6 @@ def deck(root, netlist, corner, slew, load):
 
 
 # Run ngspice
-
-def spiceinit(root):
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    return "\n".join(lines + [f"osdi {root / 'libs.tech/ngspice/osdi' / name}" for name in OSDI]) + "\n"
-
 
 def run_ngspice(folder, text, init):
     folder = Path(folder)
@@ -306,8 +283,11 @@ def read_measures(log, vdd):
 
 
 def simulate(netlist, corner, slew, load, work=WORK):
-    root = kit_root()
-    log = run_ngspice(work, deck(root, netlist, corner, slew, load), spiceinit(root))
+    try:
+        init = characterise.spiceinit()
+    except characterise.CharacteriseError as error:
+        raise DisableError(str(error)) from None
+    log = run_ngspice(work, deck(netlist, corner, slew, load), init)
     return read_measures(log, corner["vdd"])
 
 

@@ -7,6 +7,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+import check_block
+from check_block import InputError, plural, read_text, say
+
 RESET = "RESET_B"
 ROUNDS = 3
 RESET_NS = 50.0
@@ -15,23 +18,7 @@ EVENTS = 100000
 RESET_EVENTS = 10000
 WALL = 600
 BENCH = "ring_bench"
-NAME = r"[A-Za-z_]\w*"
 STAGE = re.compile(r"STAGE(\d+)")
-MODULE = re.compile(rf"module\s+({NAME})\s*\(([^)]*)\)")
-DECLARATION = re.compile(rf"(input|output|wire)\s+({NAME}(?:\s*,\s*{NAME})*)")
-INSTANCE = re.compile(rf"({NAME})\s+({NAME})\s*\((.*)\)", re.S)
-CONNECTION = re.compile(rf"\.({NAME})\s*\(\s*({NAME})\s*\)")
-
-# Output pin of every cell
-OUTPUTS = {
-    "atoll_inv_1": "Y",
-    "atoll_buf_1": "Y",
-    "atoll_tinv_1": "Y",
-    "atoll_c2_1": "Q",
-    "atoll_c2r_1": "Q",
-    "atoll_tiehi_1": "HI",
-    "atoll_tielo_1": "LO",
-}
 
 # Cells that pass a stage output on, and whether they invert it
 PASSING = {"atoll_buf_1": 0, "atoll_inv_1": 1}
@@ -43,58 +30,25 @@ class RingError(Exception):
     pass
 
 
-class InputError(RingError):
-    pass
-
-
-def say(text):
-    print(text, flush=True)
-
-
-def plural(count, word):
-    return f"{count} {word}" + ("" if count == 1 else "s")
-
-
-def read_text(path, what):
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise InputError(f"cannot read {what} {path}: {error.strerror}") from None
-    except UnicodeDecodeError:
-        raise InputError(f"{what} {path} is garbled: not text") from None
-
-
 # Netlist
 
 def read_netlist(path):
-    """The module's name, its outputs in port order, the drivers of every net and the cells used."""
-    text = re.sub(r"/\*.*?\*/|//[^\n]*", " ", read_text(path, "netlist"), flags=re.S)
-    header = MODULE.search(text)
-    if not header:
-        raise RingError(f"{path} holds no module header")
-    name, ports = header[1], [port.strip() for port in header[2].split(",") if port.strip()]
-    kinds, drivers = {}, {}
-    body = text[header.end():].split("endmodule")[0]
-    for statement in (" ".join(part.split()) for part in body.split(";")):
-        if not statement:
-            continue
-        declared = DECLARATION.fullmatch(statement)
-        if declared:
-            for net in re.split(r"\s*,\s*", declared[2]):
-                kinds[net] = declared[1]
-            continue
-        instance = INSTANCE.fullmatch(statement)
-        if not instance or instance[1] not in OUTPUTS:
-            raise RingError(f"{path}: cannot read '{statement[:60]}'")
-        pins = dict(CONNECTION.findall(instance[3]))
-        output = pins.get(OUTPUTS[instance[1]])
+    """The module's name, its outputs in port order, the drivers of every net and the cells used.
+
+    The netlist is read by the netlist check's own reader, which refuses what it cannot read.
+    """
+    cells = {cell: {*inputs, output} for cell, (inputs, output) in check_block.MODELS.items()}
+    block = check_block.read_block(path, cells)
+    drivers = {}
+    for name, instance in block.instances.items():
+        output = instance.pins.get(check_block.MODELS[instance.cell][1])
         if output:
-            drivers.setdefault(output, []).append((instance[2], instance[1], pins))
-    if kinds.get(RESET) != "input":
-        raise RingError(f"module {name} has no input {RESET}")
-    outputs = [port for port in ports if kinds.get(port) == "output"]
-    cells = {cell for found in drivers.values() for _, cell, _ in found}
-    return name, outputs, drivers, cells
+            drivers.setdefault(output, []).append((name, instance.cell, instance.pins))
+    if block.kinds.get(RESET) != "input":
+        raise RingError(f"module {block.name} has no input {RESET}")
+    outputs = [port for port in block.ports if block.kinds.get(port) == "output"]
+    cells = {instance.cell for instance in block.instances.values()}
+    return block.name, outputs, drivers, cells
 
 
 def reset_value(net, drivers):
@@ -379,7 +333,7 @@ def main(argv=None):
     except InputError as error:
         say(f"simulate_ring cannot run: {error}")
         return 2
-    except RingError as error:
+    except (RingError, check_block.BlockError) as error:
         say(f"simulate_ring FAILED: {error}")
         return 1
     say(f"simulate_ring passed: {summary}")

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from atoll import disable
+from atoll import characterise, disable
 from atoll.disable import DisableError
 
 CASES = Path(__file__).parent / "cases" / "disable"
@@ -198,7 +198,7 @@ def test_log_with_y_held_on_the_wrong_side_fails(edge, held):
 # Deck
 
 def test_deck_follows_the_definition():
-    deck = disable.deck(Path("kit"), Path("cell.spice"), CORNER, 0.5e-9, 15e-15)
+    deck = disable.deck(Path("cell.spice"), CORNER, 0.5e-9, 15e-15)
     ramp = 0.5e-9 / 0.6
     assert f"ven en 0 pwl(0 3.3 1e-09 3.3 {1e-9 + ramp:.9g} 0)\n" in deck
     assert "xrise vdd en yrise vdd vss atoll_tinv_1\ncrise yrise 0 1.5e-14\nrrise yrise vdd 100000\n" in deck
@@ -206,7 +206,8 @@ def test_deck_follows_the_definition():
     assert "let rise_target = rise_held + 0.33\n" in deck and "let fall_target = fall_held - 0.33\n" in deck
     assert "targ v(yrise) val=$&rise_target rise=1" in deck and "targ v(yfall) val=$&fall_target fall=1" in deck
     assert deck.count("trig v(en) val=1.65 fall=1 ") == 2
-    assert ".lib kit/libs.tech/ngspice/models/cornerMOShv.lib mos_tt\n" in deck and ".temp 25\n" in deck
+    assert "".join(line + "\n" for line in characterise.model_lines(CORNER)) in deck
+    assert re.search(r"^\.lib \S+/cornerMOShv\.lib mos_tt$", deck, re.M) and ".temp 25\n" in deck
 
 
 # Hand calculation

@@ -73,11 +73,10 @@ def test_committed_block_passes(run):
 
 
 # The netlist once named an instance join, a Verilog keyword, which Icarus refuses
-def test_a_keyword_instance_name_cannot_be_compiled(run, tmp_path):
+def test_a_keyword_instance_name_is_refused_before_simulation(run, tmp_path):
     netlist = variant(tmp_path, BLOCK, "  atoll_c2_1 join_stages (", "  atoll_c2_1 join (")
-    code, result, _ = run(netlist)
-    assert code == 2
-    assert result.startswith(f"simulate_ring cannot run: iverilog cannot compile the block: {netlist}:279: syntax error")
+    assert run(netlist)[:2] == (
+        1, f"simulate_ring FAILED: {netlist}:279: instance join is a Verilog keyword, which a simulator refuses")
 
 
 def test_block_passes_and_reports_its_progress(run, block):
@@ -235,11 +234,10 @@ def test_garbled_models_cannot_run(run, block, models, tmp_path):
     assert code == 2 and result.startswith(f"simulate_ring cannot run: iverilog cannot compile the block: {verilog}:")
 
 
-def test_garbled_netlist_cannot_run(run, block, tmp_path):
+def test_garbled_netlist_fails_in_the_reader(run, block, tmp_path):
     netlist = variant(tmp_path, block, "atoll_inv_1 ack_2 (.A(c3), .Y(ack2));", "atoll_inv_1 ack_2 (.A(c3) .Y(ack2));")
     assert run(netlist)[:2] == (
-        2, f"simulate_ring cannot run: iverilog cannot compile the block: {netlist}:169: syntax error "
-           f"(line 169: 'atoll_inv_1 ack_2 (.A(c3) .Y(ack2));')")
+        1, f"simulate_ring FAILED: {netlist}:169: cannot read connection '.A(c3) .Y(ack2)' of ack_2")
 
 
 def test_netlist_without_stage_outputs_fails(run, tmp_path):

@@ -1,3 +1,4 @@
+# Test input written for tests/test_merge.py: a tap and two atoll_inv_1 in two rows, one routed net with a pin, rails, straps and a via stack
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;

@@ -77,8 +77,8 @@ def devices(drawing, geometry):
     """Diffusion, gates and their contacts."""
     t = drawing.t
     for side, x1, x2, width in geometry.diffusion:
-        bottom = t.n_bottom if side == "n" else t.p_bottom
-        drawing.add("Activ.drawing", box(x1, bottom, x2, bottom + width))
+        bottom, top = t.span(side, width)
+        drawing.add("Activ.drawing", box(x1, bottom, x2, top))
     for x, sides in geometry.gates:
         y = t.gate_contact_y
         pad = t.poly_pad
@@ -90,13 +90,15 @@ def devices(drawing, geometry):
         strip = t.poly_strip
         if "n" in sides:
             _, length, width = sides["n"]
-            end = snap_up(t.n_bottom + width + t.gate_ext)
-            drawing.add("GatPoly.drawing", box(x - length / 2, t.n_bottom - t.gate_ext, x + length / 2, end))
+            bottom, top = t.span("n", width)
+            end = snap_up(top + t.gate_ext)
+            drawing.add("GatPoly.drawing", box(x - length / 2, bottom - t.gate_ext, x + length / 2, end))
             drawing.add("GatPoly.drawing", box(x - strip / 2, end - strip, x + strip / 2, y))
         if "p" in sides:
             _, length, width = sides["p"]
-            start = snap(t.p_bottom - t.gate_ext)
-            top = t.p_bottom + width + t.gate_ext
+            bottom, top = t.span("p", width)
+            start = snap(bottom - t.gate_ext)
+            top = top + t.gate_ext
             drawing.add("GatPoly.drawing", box(x - length / 2, start, x + length / 2, top))
             drawing.add("GatPoly.drawing", box(x - strip / 2, y, x + strip / 2, start + strip))
 
@@ -167,6 +169,28 @@ def pins(drawing, routing, ports):
         drawing.label("Metal1.text", port, xs[c1], (t.track_y(k1) + t.track_y(k2)) / 2)
         placed[port] = region
     return placed
+
+
+def wiring_estimate(drawing, shapes):
+    """Capacitance in fF of the signal nets' metal and of the gate poly over the field.
+
+    The kit's area and edge capacitances to the substrate, summed over the shapes, as a measure to
+    compare two layouts of one cell; coupling between nets is left out.
+    """
+    caps = drawing.t.kit.capacitance
+    poly = drawing.region("GatPoly.drawing").merged() - drawing.region("Activ.drawing").merged()
+    pieces = [("GatPoly", poly)]
+    for net in sorted(shapes):
+        if net in SUPPLIES:
+            continue
+        m1, m2 = shapes[net]
+        pieces += [("Metal1", m1), ("Metal2", m2)]
+    total = 0.0
+    for layer, region in pieces:
+        area, edge = caps[layer]
+        region = region.merged()
+        total += area * region.area() * DBU * DBU + edge * region.perimeter() * DBU
+    return total / 1000
 
 
 def close(region, space):

@@ -1,5 +1,6 @@
 """One cell from schematic to GDS and LEF"""
 
+import dataclasses
 import time
 from pathlib import Path
 
@@ -31,21 +32,39 @@ def generate(spice, template, out_dir, route_limit=route.TIME_LIMIT):
         failure = None
         for extra in range(WIDEN_TRIES + 1):
             geometry = place.locate(placement, template, extra_sites=extra)
-            try:
-                routing = route.route(cell.name, geometry, template, cell.ports, time_limit=route_limit)
+            # The N diffusions against the gap, and at the bottom of their band with the room
+            # between the diffusions free for wires; of those that route, the one with less
+            # estimated wiring, against the gap on a tie
+            drawn = []
+            for tech in (template, dataclasses.replace(template, n_at_gap=False)):
+                where = "against the gap" if tech.n_at_gap else "at the bottom"
+                try:
+                    routing = route.route(cell.name, geometry, tech, cell.ports, time_limit=route_limit)
+                except route.RouteError as error:
+                    failure = error
+                    print(f"{cell.name}: no routing at {geometry.width} um with the N diffusions {where}", flush=True)
+                    continue
+                candidate = draw.Drawing(cell.name, tech)
+                draw.frame(candidate, geometry.width)
+                draw.devices(candidate, geometry)
+                wired = draw.wires(candidate, routing)
+                draw.pins(candidate, routing, cell.ports)
+                estimate = draw.wiring_estimate(candidate, wired)
+                drawn.append((estimate, len(drawn), where, candidate, wired, routing))
+            if drawn:
                 break
-            except route.RouteError as error:
-                failure = error
-                print(f"{cell.name}: no routing at {geometry.width} um, widening by one site", flush=True)
+            if extra < WIDEN_TRIES:
+                print(f"{cell.name}: widening by one site", flush=True)
         else:
             raise BuildError(f"{cell.name}: does not route after {WIDEN_TRIES} wider tries; "
                              f"nets left open: {', '.join(failure.open_nets)}")
+        estimate, _, where, drawing, shapes, routing = min(drawn, key=lambda d: (round(d[0], 6), d[1]))
+        template = drawing.t
         width = geometry.width
-        draw.frame(drawing, width)
-        draw.devices(drawing, geometry)
-        shapes = draw.wires(drawing, routing)
-        draw.pins(drawing, routing, cell.ports)
-        status = f"placement {placement.status.lower()}, routing {routing.status.lower()}"
+        others = [f"{d[0]:.2f} fF {d[2]}" for d in drawn if d[3] is not drawing]
+        status = (f"placement {placement.status.lower()}, routing {routing.status.lower()}, "
+                  f"N diffusions {where} (wiring estimate {estimate:.2f} fF"
+                  + (f", against {others[0]})" if others else ")"))
     else:
         if cell.devices:
             raise BuildError(f"{spice}: a {entry.kind} cell has no devices")
@@ -60,17 +79,20 @@ def generate(spice, template, out_dir, route_limit=route.TIME_LIMIT):
         "VDD": db.Region(draw.box(0, template.height - template.rail_width / 2, width,
                                   template.height + template.rail_width / 2)),
     }
+    # A pin is all of its net's metal, so that no wire of its own net hides it from the router
     pin_metal = {}
     other = {"Metal1": db.Region(), "Metal2": db.Region()}
     for port in cell.ports:
         region = rails.get(port, db.Region()).dup()
+        upper = db.Region()
         if port in shapes:
             region += shapes[port][0]
-        pin_metal[port] = region.merged()
+            upper += shapes[port][1]
+        pin_metal[port] = {"Metal1": region.merged(), "Metal2": upper.merged()}
     for net, (m1, m2) in shapes.items():
         if net not in cell.ports:
             other["Metal1"] += m1
-        other["Metal2"] += m2
+            other["Metal2"] += m2
     abstract = lef.macro(cell.name, entry, width, template, cell.ports, pin_metal, other)
 
     out = Path(out_dir)

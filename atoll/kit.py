@@ -11,8 +11,12 @@ KITS = {
         "rules": "libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json",
         "layers": "libs.tech/klayout/tech/sg13g2.lyp",
         "tech_lef": "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef",
+        "extraction": "libs.tech/magic/ihp-sg13g2-extract.tech",
     },
 }
+
+# Layers whose capacitance to the substrate the generator estimates, by their Magic type group
+CAPACITANCE_TYPES = {"GatPoly": "allpoly active", "Metal1": "allm1 metal1", "Metal2": "allm2 metal2"}
 
 
 class KitError(Exception):
@@ -26,6 +30,7 @@ class Kit:
     rules: dict
     layers: dict
     tracks: dict
+    capacitance: dict
 
     def rule(self, key):
         if key not in self.rules:
@@ -97,8 +102,29 @@ def _read_tracks(path):
     return tracks
 
 
+def _read_capacitance(path):
+    """Area (aF/um2) and edge (aF/um) capacitance to the substrate of each estimated layer.
+
+    The first value of each layer in Magic's extraction rules is the nominal one.
+    """
+    text = _read_text(path, "extraction rules")
+    found = {}
+    for layer, types in CAPACITANCE_TYPES.items():
+        values = []
+        for key in ("defaultareacap", "defaultperimeter"):
+            match = re.search(rf"^\s*{key}\s+{re.escape(types)}\s+(\S+)\s*$", text, re.M)
+            if not match:
+                raise KitError(f"extraction rules {path} give no {key} for {types}")
+            try:
+                values.append(float(match.group(1)))
+            except ValueError:
+                raise KitError(f"extraction rules {path}: {key} {types} is not a number ({match.group(1)})") from None
+        found[layer] = tuple(values)
+    return found
+
+
 def load(name="ihp-sg13g2", pdk_root=None):
-    """Read the kit's rule values, layers and routing pitches."""
+    """Read the kit's rule values, layers, routing pitches and substrate capacitances."""
     if name not in KITS:
         raise KitError(f"unknown kit {name}; this library is drawn for {', '.join(KITS)}")
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
@@ -114,4 +140,5 @@ def load(name="ihp-sg13g2", pdk_root=None):
         rules=_read_rules(root / files["rules"]),
         layers=_read_layers(root / files["layers"]),
         tracks=_read_tracks(root / files["tech_lef"]),
+        capacitance=_read_capacitance(root / files["extraction"]),
     )

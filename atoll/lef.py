@@ -31,7 +31,10 @@ def site(template):
 
 
 def macro(name, entry, width, template, ports, pin_metal, other_metal):
-    """One MACRO: pins in port order, rails, and OBS over every other metal."""
+    """One MACRO: pins in port order, rails, and OBS over every other metal.
+
+    pin_metal maps each port to its metal by layer name, in the order the LEF lists the layers.
+    """
     lines = [
         f"MACRO {name}",
         f"  CLASS {CLASSES[entry.kind]} ;",
@@ -51,9 +54,13 @@ def macro(name, entry, width, template, ports, pin_metal, other_metal):
         lines += [f"  PIN {port}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
         if port in ("VDD", "VSS"):
             lines.append("    SHAPE ABUTMENT ;")
-        lines += ["    PORT", "      LAYER Metal1 ;"]
-        for x1, y1, x2, y2 in rects(pin_metal[port]):
-            lines.append(f"        RECT {f(x1)} {f(y1)} {f(x2)} {f(y2)} ;")
+        lines.append("    PORT")
+        for layer, region in pin_metal[port].items():
+            if region.is_empty():
+                continue
+            lines.append(f"      LAYER {layer} ;")
+            for x1, y1, x2, y2 in rects(region):
+                lines.append(f"        RECT {f(x1)} {f(y1)} {f(x2)} {f(y2)} ;")
         lines += ["    END", f"  END {port}"]
     obstructions = [(layer, rects(region)) for layer, region in other_metal.items() if not region.is_empty()]
     if obstructions:

@@ -645,7 +645,14 @@ def _read(problem, variables, solver):
                 shapes["m2_edges"].add((a[1:], b[1:]))
             else:
                 shapes["vias"].add(a[1:])
-        result.nets[net] = _connected(problem, net, shapes)
+        # The metal of fixed terminals and where the flows start; a terminal with several
+        # candidate nodes may hold stray ones that no flow uses
+        seeds = {node for (n, _), (sources, _) in variables["ends"].items() if n == net
+                 for node, f in sources.items() if solver.value(f)}
+        seeds.update(node for term in problem.terms[net] if term.fixed for node in term.nodes)
+        if not seeds:
+            seeds = {node for node in problem.terms[net][0].nodes if node[1:] in shapes[node[0]]}
+        result.nets[net] = _connected(problem, net, shapes, seeds)
         shapes = result.nets[net]
         contacts = set()
         for term in problem.terms[net]:
@@ -668,11 +675,12 @@ def _read(problem, variables, solver):
     return result
 
 
-def _connected(problem, net, shapes):
-    """The metal of a net that its terminals reach.
+def _connected(problem, net, shapes, seeds):
+    """The metal of a net that is joined to its seeds, the nodes where its flows start.
 
     A solution that is feasible but not optimal may hold wire that touches nothing, and a pin
-    drawn on such wire would be cut off from its net.
+    drawn on such wire would be cut off from its net. It may also use a spare contact node of a
+    diffusion, which would be drawn as a contact and pad that only the diffusion joins.
     """
     links = {}
     for a, b in shapes["m1_edges"]:
@@ -685,7 +693,9 @@ def _connected(problem, net, shapes):
         links.setdefault(("m1", *node), []).append(("m2", *node))
         links.setdefault(("m2", *node), []).append(("m1", *node))
     used = {("m1", *node) for node in shapes["m1"]} | {("m2", *node) for node in shapes["m2"]}
-    seen = [node for term in problem.terms[net] if term.kind != "pin" for node in term.nodes if node in used]
+    seen = sorted(node for node in seeds if node in used)
+    if not seen:
+        raise RouteError(f"{problem.cell}: no used metal of {net} at the start of its flows", [net])
     reached = set(seen)
     while seen:
         for other in links.get(seen.pop(), []):

@@ -25,6 +25,7 @@ class Template:
     n_width_max: float = 1.0
     gap: float = 0.0
     p_width_max: float = 1.5
+    n_at_gap: bool = True
     values: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -88,10 +89,14 @@ class Template:
         self.m2_pad_long = snap_up(self.via1 + 2 * self.via1_in_m1_end)
 
         # Diffusion bands
-        # A taller row gives its extra tracks to the gap, where wires cross the cell
-        self.gap = self.gap or snap(self.psd_enclose + self.psd_space + (self.tracks - 11) * self.m1_pitch)
-        self.n_top_max = snap(self.n_bottom + self.n_width_max)
-        self.p_bottom = snap(self.n_top_max + self.gap)
+        # The P diffusions start at the gap. With n_at_gap the N diffusions end against it, as
+        # close as the implant edge between them allows, so that a gate crosses as little field as
+        # it can: gate poly over field adds to the input's wiring. Without it they start at the
+        # bottom of their band, and the extra tracks of a taller row lie between the diffusions,
+        # where wires cross the cell.
+        self.gap = self.gap or snap(self.psd_enclose + self.psd_space)
+        self.p_bottom = snap(self.n_bottom + self.n_width_max + self.gap + (self.tracks - 11) * self.m1_pitch)
+        self.n_top = snap(self.p_bottom - self.gap)
         self.p_top_max = snap(self.p_bottom + self.p_width_max)
 
         # Well, implant and marker edges
@@ -102,7 +107,7 @@ class Template:
         self.tgo_margin = self.m1_pitch
 
         # Gate contacts sit on the Metal1 track above the middle of the gap
-        middle = (self.n_top_max + self.p_bottom) / 2
+        middle = (self.band("n")[1] + self.p_bottom) / 2
         self.gate_track = min(k for k in range(self.tracks) if k * self.m1_pitch >= middle - 1e-9)
         self.gate_contact_y = snap(self.gate_track * self.m1_pitch)
         self.poly_pad = snap_up(self.cont + 2 * self.cont_in_poly)
@@ -115,10 +120,21 @@ class Template:
         self.uncontacted = {s: snap_up(self.length[s] + self.gate_uncontacted) for s in "np"}
 
     def band(self, side):
-        """Bottom and highest top of a diffusion band."""
+        """Lowest bottom and highest top of a diffusion band."""
+        if side == "n" and self.n_at_gap:
+            return snap(self.n_top - self.n_width_max), self.n_top
         if side == "n":
-            return self.n_bottom, self.n_top_max
+            return self.n_bottom, snap(self.n_bottom + self.n_width_max)
         return self.p_bottom, self.p_top_max
+
+    def span(self, side, width):
+        """Bottom and top of a diffusion of this width: P starts at the gap, N ends at it or else
+        starts at the bottom of its band."""
+        if side == "n" and self.n_at_gap:
+            return snap(self.n_top - width), self.n_top
+        if side == "n":
+            return self.n_bottom, snap(self.n_bottom + width)
+        return self.p_bottom, snap(self.p_bottom + width)
 
     def track_y(self, k):
         return snap(k * self.m1_pitch)
@@ -134,8 +150,7 @@ class Template:
 
     def contact_tracks(self, side, width):
         """Tracks whose contact fits inside a diffusion of this width."""
-        bottom = self.n_bottom if side == "n" else self.p_bottom
-        top = bottom + width
+        bottom, top = self.span(side, width)
         half = self.cont / 2
         found = []
         for k in range(1, self.tracks):
@@ -153,10 +168,12 @@ class Template:
             ("Metal2 track pitch", self.m2_pitch, "technology LEF, Metal2 PITCH"),
             ("Metal2 track offset", self.m2_offset, "half the Metal2 pitch, so a pin sits mid-site"),
             ("Rail width", self.rail_width, "the flow's Metal1 follow-pin width"),
-            ("N diffusion bottom", self.n_bottom, "pSD.j1 against the tap implant of the mirrored row"),
+            ("N diffusion bottom, least", self.n_bottom, "pSD.j1 against the tap implant of the mirrored row"),
             ("N diffusion width, most", self.n_width_max, "template choice"),
-            ("N/P diffusion gap", self.gap, "pSD.i1 plus pSD.j1, plus one Metal1 pitch for each track over 11"),
-            ("P diffusion bottom", self.p_bottom, "N top plus the gap"),
+            ("N top against the gap", self.n_top, "the gap below the P diffusion"),
+            ("N/P diffusion gap", self.gap, "pSD.i1 plus pSD.j1"),
+            ("P diffusion bottom", self.p_bottom,
+             "least N bottom, widest N, the gap, and one Metal1 pitch for each track over 11"),
             ("P diffusion width, most", self.p_width_max, "template choice"),
             ("NWell bottom", self.nwell_bottom, "pSD.i1 below the P diffusion"),
             ("NWell top", self.nwell_top, "one Metal1 pitch above the cell edge"),

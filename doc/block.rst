@@ -129,7 +129,7 @@ Results
 =======
 
 The figures below are from ``make block JOBS=8`` and ``signoff run signoff/atoll.toml -j 8`` at
-commit 6a92120 on 8 cores.
+commit @COMMIT@ on 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -143,23 +143,23 @@ commit 6a92120 on 8 cores.
    * - Taps and end cells
      - 42 taps and 24 end cells, all ``atoll_tap_1``
    * - Fill
-     - 360 (252 ``atoll_fill_4``, 52 ``atoll_fill_2``, 56 ``atoll_fill_1``)
+     - 363 (249 ``atoll_fill_4``, 58 ``atoll_fill_2``, 56 ``atoll_fill_1``)
    * - Instances in the block
-     - 582
+     - 585
    * - Core area
      - 6,677 um² (110.40 um by 60.48 um), 12 rows
    * - Utilisation
      - 0.529 for the netlist's cells, 0.577 with taps and end cells
    * - Detailed-route iterations
-     - 2, with 12 and 0 violations
+     - 2, with 14 and 0 violations
    * - Final violations
      - 0
    * - Wire length
-     - 2,576 um on Metal2 and Metal3, 655 vias
+     - 2,629 um on Metal2 and Metal3, 662 vias
    * - OpenROAD run time
-     - 6.7 s, of which detailed routing took 6.3 s
+     - 6.6 s, of which detailed routing took 6.3 s
    * - signoff ``routed``
-     - 16 s. Every row cell in the block as now drawn, KLayout DRC with no violation, LVS
-       with 1,102 devices matched.
+     - 26 s. Every row cell in the block as now drawn, KLayout DRC with no violation, LVS
+       with 1,141 devices matched.
 
 signoff's ``routed`` check does not judge the block's timing, antennas or metal density.

@@ -37,7 +37,7 @@ in parallel (one ngspice thread each, in ``build/comparison``) and writes
 Figures
 =======
 
-The figures are from ``python -m atoll.comparison --jobs 4`` at commit 6a92120.
+The figures are from ``python -m atoll.comparison --jobs 8`` at commit @COMMIT@.
 
 .. include:: comparison_table.rst
 
@@ -56,7 +56,7 @@ How each figure is measured:
        50 % to 50 % at the measured stage, rise, fall and their mean.
    * - Loaded delay
      - The data input is driven through that library's own ``inv_1`` and the output carries 4 times
-       that library's ``inv_1`` input capacitance (20.3 fF for ATOLL, 12.4 fF for the kit), so each
+       that library's ``inv_1`` input capacitance (19.8 fF for ATOLL, 12.4 fF for the kit), so each
        library is loaded as it loads itself. The other inputs are ideal sources. The edge is sharper
        than in a fanout-of-4 chain, so these delays are 10 to 20 % shorter than a chain would give,
        for both libraries alike.
@@ -72,7 +72,7 @@ How each figure is measured:
        storage nodes and checked after the operating point).
 
 The thick-oxide devices set most of the difference. At 3.3 V and with 0.5 um and 0.6 um gates,
-ATOLL's cells are about 3 to 5 times slower than the kit's 1.2 V cells and draw 8 to 14 times the
+ATOLL's cells are about 3 to 5 times slower than the kit's 1.2 V cells and draw 7.5 to 14 times the
 energy per transition, of which the supply alone explains a factor of 7.6. Their leakage is 170 to
 440 times lower. The cells are 1.3 to 2 times larger, mostly because the row
 is 5.04 um high against the kit's 3.78 um. The tri-state inverter is as wide as the kit's
@@ -86,8 +86,8 @@ A cell's width is the sum of its gate pitches and its two ends, rounded up to wh
 Each end holds half the longer gate (0.30 um), Cnt.f from gate to contact (0.11 um), the contact
 (Cnt.a, 0.16 um), the diffusion's enclosure of the contact inside DigiBnd (Cnt.c, 0.05 um) and half
 of Act.b to the cell edge (0.105 um), which is 0.725 um. A contacted gate pitch is 0.98 um (N), and a
-diffusion break costs 1.45 um. The widths below are from ``python -m atoll.build`` at commit
-6a92120 and did not change with the generator work of this release.
+diffusion break costs 1.45 um. The widths below are from ``python -m atoll.build --jobs 8`` at
+commit @COMMIT@. They are the same as at commit ca30094, before the generator's wiring work.
 
 .. list-table::
    :header-rows: 1
@@ -146,12 +146,22 @@ The specification bounds the inverter's wiring: on a fanout-of-4 chain, the extr
 (the row ``inv_fo4_wiring``). The fanout-of-4 bench ``benches/fo4.py`` prints ``wiring`` at every
 corner in signoff's ``spec`` check.
 
-Three changes to the generator cut the figure. The placer now lines up the P and N contacts of each
-signal net in one column, so that the inverter's output is one straight Metal1 run instead of a
-wire that crosses the gate column below the gate contact. The router now charges for every place
-where an input's metal runs beside its own output's metal within 0.6 um, because such a
-capacitance counts twice in the input's delay. The gate poly between the two diffusions is drawn
-as a 0.30 um strip from each end cap to the gate contact. No cell changed width.
+Four changes to the generator cut the figure, and no cell changed width:
+
+- The placer lines up the P and N contacts of each signal net in one column, so that the
+  inverter's output is one straight Metal1 run instead of a wire that crosses the gate column
+  below the gate contact.
+- The router charges for every place where an input's metal runs beside its own output's metal
+  within 0.6 um, because such a capacitance counts twice in the input's delay.
+- The gate poly between the two diffusions is a 0.30 um strip from each end cap to the gate
+  contact.
+- The N diffusions may end against the gap, 0.80 um below the P diffusions, the least that
+  pSD.i1 and pSD.j1 allow, so that the gate crosses less field: for the inverter's 0.74 um NMOS
+  the gate crossed 1.48 um before. The generator draws each cell both ways and keeps the one with
+  less wiring by an estimate from the kit's substrate capacitances (the template guide, section
+  Where the N diffusions lie). The inverter, buffer and tie cells keep their N diffusions against
+  the gap; the tri-state inverter and the two C-elements keep them at the bottom, and their
+  layouts are the same as before.
 
 .. list-table::
    :header-rows: 1
@@ -169,22 +179,51 @@ as a 0.30 um strip from each end cap to the gate contact. No cell changed width.
      -
      -
      -
-   * - After, commit 6a92120
+   * - First three changes, commit 6a92120
      - 0.150
      - 0.157
      - 0.142
      - 0.152
      - 0.152
+   * - All four, commit @COMMIT@
+     - 0.120
+     - 0.125
+     - 0.113
+     - 0.121
+     - 0.122
+   * - All four, the input's capacitors alone
+     - 0.092
+     - 0.096
+     - 0.087
+     - 0.093
+     - 0.093
 
 The figure before was measured with ``benches/fo4.py`` on the netlist extracted from the layout of
-commit ca30094, at tt only. The figures after are from ``signoff run signoff/atoll.toml -j 8`` at
-commit 6a92120. On the same bench the kit's ``sg13g2_inv_1`` gives 0.194 at 1.2 V (49.0 ps without
-its wiring, 58.5 ps with it), not the 14 % that the plan quoted.
+commit ca30094, at tt only. The figures of commits 6a92120 and @COMMIT@ are from
+``signoff run signoff/atoll.toml -j 8``. The last row is the same bench on that netlist with every
+capacitor on Y removed, the coupling between A and Y included::
+
+    grep -v '^Cw.* Y ' build/extracted/atoll_inv_1.spice > build/fo4/input_only/atoll_inv_1.spice
+    python benches/fo4.py --netlist build/fo4/input_only/atoll_inv_1.spice --corner tt
+
+On the same bench the kit's ``sg13g2_inv_1`` gives 0.194 at 1.2 V (49.0 ps without its wiring,
+58.5 ps with it), not the 14 % that the plan quoted.
 
 The row is still missed, and it stays open in ``signoff/pending``. Magic's extraction of the
-inverter at commit 6a92120 gives the input 0.58 fF of wiring: 0.43 fF to the wells and substrate,
-0.09 fF to the supply metal and 0.07 fF to the output. An estimate from the layout and the kit's
-extraction coefficients puts about 0.3 fF of it in the gate poly over the field, most of it where
-the poly crosses the 1.22 um gap between the N and P diffusions (44.5 aF for each um of poly edge),
-and about 0.1 fF in the fringe of the gate contact's Metal1 and the pin over the NWell. The router cannot shorten the poly across the gap, which the row template sets, so the
-remaining reduction needs a template or device change, not a routing one.
+inverter at commit @COMMIT@ gives the input 0.48 fF of wiring (0.58 fF at commit 6a92120): 0.19
+fF to VDD and the NWell, 0.16 fF to VSS and the well under the NMOS, 0.08 fF to the substrate
+and 0.05 fF to Y. The input's capacitors alone use 87 to 96 % of the allowance, and the
+capacitors on Y add 0.027 to 0.030 more, so the output's wire from drain to drain would have to
+cost almost nothing.
+
+Most of the input's wiring is gate poly that the rules fix. Both gates need their end caps
+(Gat.c, 0.18 um at each end), and the poly must cross the 0.80 um between the diffusions, which
+is now the least that the implant edge allows. By the kit's extraction coefficients (87.4 aF
+for each um² of poly over the field and 44.5 aF for each um of its edge) that poly carries about
+0.22 fF. The rest is the gate contact's pad, the pin's Metal1, whose run of two tracks is what
+the block's router lands its via on, and the fringe between the gates and the supply and output
+metal of the contacts beside them, which Cnt.f places 0.11 um from the gate. A layout change can
+still shave the pin, but not the poly. The row therefore needs wider devices, which the template
+allows only for the NMOS and which would unbalance the inverter and grow its input capacitance,
+or a looser bound (the kit's own inverter gives 0.194 on this bench). Neither is the generator's
+to choose.

@@ -9,7 +9,8 @@ the VDD rail.
 The generator reads every rule value from the kit's ``sg13g2_tech_default.json``, every layer from
 the kit's ``sg13g2.lyp`` and the two routing pitches from the kit's technology LEF, so no number of
 the kit is typed into the project. The values below are the ones that ``python -m atoll.template``
-printed at commit 59c26e0, and the gate strip, which came later, as it prints now.
+printed at commit 59c26e0, and the gate strip and the places of the N diffusion, which came later,
+as it prints now.
 
 .. figure:: atoll_inv_1.svg
    :width: 40%
@@ -44,15 +45,17 @@ Values
      - Metal1, VSS centred on y = 0 and VDD on the top edge, across the whole cell; the flow's
        follow-pin width
    * - N diffusion
-     - 0.58 to 1.58
-     - bottom set by pSD.j1 (0.40) against the substrate-tie implant of the tap in the mirrored
-       row; width at most 1.0
+     - ends at 2.00, or starts at 0.58
+     - width at most 1.0. Every N diffusion of a cell ends at 2.00, pSD.j1 (0.40) below the pSD
+       edge, where the routing allows, or else starts at 0.58, pSD.j1 above the substrate-tie
+       implant of the tap in the mirrored row (see the next section but one)
    * - N/P diffusion gap
-     - 1.22
-     - pSD.i1 plus pSD.j1 (0.40 each), plus the one Metal1 pitch that the taller row adds
+     - 0.80, or 1.22 and more
+     - pSD.i1 plus pSD.j1 (0.40 each) with the N diffusions against the gap; with them at the
+       bottom, the one Metal1 pitch that the taller row adds and whatever a narrow NMOS leaves
    * - P diffusion
      - 2.80 to 4.30
-     - width at most 1.5, top 0.74 below the cell edge
+     - starts at the gap; width at most 1.5, top 0.74 below the cell edge
    * - NWell
      - 2.40 to 5.46
      - pSD.i1 below the P diffusion, one Metal1 pitch past the top edge; NW.c1 and NW.d1 relax to
@@ -92,13 +95,20 @@ Values
 
 A gate whose P and N devices share an input is one poly column. Contacts beside a gate sit where the
 0.60 um NMOS gate needs them, so that the P and N contacts of a column line up. The Metal1 tracks
-next to the rails carry only the rail's own net, and of the 12 tracks 8 are free for wiring:
-two over the N diffusion, three over the P diffusion, two in the gap and one above the P
-contacts. The gap's third track carries the gate contacts.
+next to the rails carry only the rail's own net, and of the 12 tracks 8 are free for wiring. With
+the N diffusions at the bottom of their band, two tracks lie over the N diffusion, three over the
+P diffusion, two in the gap and one above the P contacts, and the gap's third track carries the
+gate contacts. With the N diffusions against the gap, the gate contacts stay on the same track
+(y = 2.52), the N contacts move up by one or two tracks, and the tracks they leave lie below the N
+diffusion.
 
 Pins are vertical Metal1 runs, at least 0.21 um wide and two tracks long, centred on a Metal2
 track, with other Metal1 at least 0.185 um from their long sides. Every signal pin of a cell has at
-least one such run, where the router can land a Via1.
+least one such run, where the router can land a Via1. The LEF pin holds all of the pin's own
+net's metal, on Metal2 too, so that a Metal2 wire of the pin's own net that passes over its run
+does not hide the run from the block's router as an obstruction would. The tri-state inverter,
+drawn with its N diffusions against the gap, joined A's gate to its run on Metal2 that way, and
+the block's router found no access to A while that Metal2 was an obstruction.
 
 Why the row is 5.04 um high
 ---------------------------
@@ -109,9 +119,71 @@ case ``tests/cases/c2_gated.spice``) was placed and routed by the generator at b
 4.62 um it does not route: where the keeper's VDD contact and a VSS contact share a column, the
 narrow keeper PMOS puts its only contact on the lowest P track, so only the two gap tracks cross
 that column, and the gate contacts beside it block one of those. Three nets (X, XN and BN) must
-pass there. At 5.04 um the extra pitch goes into the gap, which then has two free tracks beside
-the gate-contact track, and the case routes. The tests in ``tests/test_c2_gated.py`` keep both results.
+pass there. At 5.04 um, with the N diffusions at the bottom of their band, the extra pitch goes
+into the gap, which then has two free tracks beside the gate-contact track, and the case routes. The tests in ``tests/test_c2_gated.py`` keep both results.
 A better router might route the case at 4.62 um; this one does not, so every cell uses 5.04 um.
+
+Where the N diffusions lie
+-------------------------
+
+Gate poly over the field adds to the capacitance of the input that drives it, which the plan
+bounds for the inverter (the row ``inv_fo4_wiring``, see the comparison page). The gate crosses
+the field between the N and P diffusions, so the generator draws each cell twice: once with every
+N diffusion against the gap, ending at y = 2.00, 0.80 um below the P diffusions, the least that
+the implant edge between them allows (pSD.j1 and pSD.i1), and once with every N diffusion starting
+at the bottom of the band, y = 0.58, which leaves at least the 1.22 um gap with its two free
+tracks. Of the two that route in the cell's width it keeps the one with less estimated wiring,
+and the one against the gap on a tie; only when neither routes is the cell widened by a site.
+
+The estimate sums, over the gate poly outside the diffusions and the Metal1 and Metal2 of every
+net but the supplies, each shape's area and edge times the kit's substrate capacitances, the
+first values of ``defaultareacap`` and ``defaultperimeter`` in Magic's extraction rules
+(87.4 aF/um² and 44.5 aF/um for poly). It leaves out the coupling between nets, so it only
+compares two layouts of one cell. Against the gap, the poly is shorter, but the N contacts sit on
+the tracks that wires would cross on, so a busy cell may need more metal there.
+
+``python -m atoll.build --jobs 8`` at commit @COMMIT@ printed these choices, in fF of estimate:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Cell
+     - Against the gap
+     - At the bottom
+     - Kept
+   * - ``atoll_inv_1``
+     - 0.60
+     - 0.75
+     - against the gap
+   * - ``atoll_buf_1``
+     - 1.24
+     - 1.57
+     - against the gap
+   * - ``atoll_tiehi_1``
+     - 0.57
+     - 0.75
+     - against the gap
+   * - ``atoll_tielo_1``
+     - 0.53
+     - 0.64
+     - against the gap
+   * - ``atoll_tinv_1``
+     - 3.32
+     - 2.98
+     - at the bottom
+   * - ``atoll_c2_1``
+     - does not route
+     - 8.58
+     - at the bottom
+   * - ``atoll_c2r_1``
+     - does not route
+     - 9.81
+     - at the bottom
+
+The widths did not change, and the layouts of ``atoll_tinv_1``, ``atoll_c2_1`` and
+``atoll_c2r_1`` are the same as before. The gated-keeper routing case does not route against the
+gap in its 22 sites; ``tests/test_c2_gated.py`` keeps that result as well.
 
 Tap and fill cells
 ------------------

@@ -18,10 +18,10 @@ def tech():
 
 @pytest.fixture
 def fake_pdk(tmp_path):
-    """A kit folder under tmp_path with the real layer map and technology LEF and no rule file."""
+    """A kit folder under tmp_path with the real layer map, technology LEF and extraction rules and no rule file."""
     real = Path(os.environ["PDK_ROOT"]) / KIT
     root = tmp_path / "pdk"
-    for key in ("layers", "tech_lef"):
+    for key in ("layers", "tech_lef", "extraction"):
         target = root / KIT / kit.KITS[KIT][key]
         target.parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(real / kit.KITS[KIT][key], target)

@@ -1,5 +1,6 @@
 """Gated-keeper C-element routing case"""
 
+import dataclasses
 from pathlib import Path
 
 import pytest
@@ -17,22 +18,37 @@ def locate(tech):
     return cell, place.locate(placement, tech)
 
 
-def test_c2_gated_routes_every_net_at_12_tracks(tech, count_pieces):
-    cell, geometry = locate(tech)
-    assert (tech.tracks, tech.height, geometry.width) == (12, 5.04, 10.56)
-    routing = route.route(cell.name, geometry, tech, cell.ports, time_limit=1.0)
+def test_c2_gated_routes_every_net_at_12_tracks_with_n_at_the_bottom(tech, count_pieces):
+    bottom = dataclasses.replace(tech, n_at_gap=False)
+    cell, geometry = locate(bottom)
+    assert (bottom.tracks, bottom.height, geometry.width) == (12, 5.04, 10.56)
+    routing = route.route(cell.name, geometry, bottom, cell.ports, time_limit=1.0)
     assert sorted(routing.nets) == NETS
-    assert {net: count_pieces(routing, net, tech.tracks) for net in NETS} == {net: 1 for net in NETS}
+    assert {net: count_pieces(routing, net, bottom.tracks) for net in NETS} == {net: 1 for net in NETS}
     assert {port: bool(routing.pins[port]) for port in ("A", "B", "Q")} == {"A": True, "B": True, "Q": True}
 
 
-def test_c2_gated_does_not_route_at_11_tracks(tech):
+def test_c2_gated_does_not_route_at_12_tracks_with_n_against_the_gap(tech):
+    """This case is why the generator falls back to N diffusions at the bottom of their band.
+
+    Against the gap, the N contacts take the tracks that the crossing wires need.
+    """
+    cell, geometry = locate(tech)
+    assert (tech.n_at_gap, geometry.width) == (True, 10.56)
+    with pytest.raises(route.RouteError) as error:
+        route.route(cell.name, geometry, tech, cell.ports, time_limit=0.5)
+    assert str(error.value) == "c2_gated: no routing in 10.56 um"
+
+
+@pytest.mark.parametrize("at_gap", [True, False], ids=["n_against_the_gap", "n_at_the_bottom"])
+def test_c2_gated_does_not_route_at_11_tracks(tech, at_gap):
     """This case is why the library's row is 12 tracks (5.04 um) high.
 
-    A taller row gives its extra track to the gap between the diffusions, where wires cross the cell.
-    At 11 tracks (4.62 um) the router finds no routing for this cell.
+    A taller row gives its extra track to the room between the N diffusion and the P diffusion
+    when the N diffusions lie at the bottom of their band. At 11 tracks (4.62 um) the router
+    finds no routing for this cell with the N diffusions in either place.
     """
-    short = template.make(tracks=11, kit=tech.kit)
+    short = dataclasses.replace(template.make(tracks=11, kit=tech.kit), n_at_gap=at_gap)
     cell, geometry = locate(short)
     assert (short.tracks, short.height, geometry.width) == (11, 4.62, 10.56)
     with pytest.raises(route.RouteError) as error:

@@ -111,3 +111,45 @@ def test_rule_not_in_the_file_fails_naming_the_rule(tech):
     with pytest.raises(kit.KitError) as error:
         tech.kit.rule("Cnt_zz")
     assert str(error.value) == "ihp-sg13g2: rule Cnt_zz is not in the kit's rule file"
+
+
+# Substrate capacitances from Magic's extraction rules
+def test_capacitances_are_the_first_nominal_values_of_the_extraction_rules(tech):
+    assert tech.kit.capacitance == {"GatPoly": (87.433, 44.537), "Metal1": (35.015, 39.585), "Metal2": (18.18, 34.798)}
+
+
+def real_extraction():
+    return (Path(os.environ["PDK_ROOT"]) / KIT / kit.KITS[KIT]["extraction"]).read_text()
+
+
+def write_rules_and(fake_pdk, extraction):
+    root, path = fake_pdk
+    path.write_text(json.dumps({"drc_rules": real_rules()}))
+    target = root / KIT / kit.KITS[KIT]["extraction"]
+    if extraction is None:
+        target.unlink()
+    else:
+        target.write_text(extraction)
+    return root, target
+
+
+def test_extraction_rules_missing_fail_with_their_path(fake_pdk):
+    root, target = write_rules_and(fake_pdk, None)
+    with pytest.raises(kit.KitError, match=f"cannot read extraction rules {target}"):
+        kit.load(pdk_root=str(root))
+
+
+def test_extraction_rules_without_a_layer_fail_naming_it(fake_pdk):
+    text = "\n".join(line for line in real_extraction().split("\n") if "defaultperimeter   allm2" not in line)
+    root, target = write_rules_and(fake_pdk, text)
+    with pytest.raises(kit.KitError) as error:
+        kit.load(pdk_root=str(root))
+    assert str(error.value) == f"extraction rules {target} give no defaultperimeter for allm2 metal2"
+
+
+def test_extraction_rules_with_a_garbled_value_fail(fake_pdk):
+    text = real_extraction().replace("defaultareacap     allpoly active 87.433", "defaultareacap     allpoly active 87,433", 1)
+    root, target = write_rules_and(fake_pdk, text)
+    with pytest.raises(kit.KitError) as error:
+        kit.load(pdk_root=str(root))
+    assert str(error.value) == f"extraction rules {target}: defaultareacap allpoly active is not a number (87,433)"

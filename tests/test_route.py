@@ -133,6 +133,37 @@ def test_wire_that_touches_no_terminal_is_dropped(tech):
     island = (c + 2, 3), (c + 2, 4)
     shapes = {"m1": {(c, k), (c + 1, k), *island}, "m2": set(), "m1_edges": {((c, k), (c + 1, k)), island},
               "m2_edges": set(), "vias": set()}
-    kept = route._connected(problem, "A", shapes)
+    kept = route._connected(problem, "A", shapes, {gate})
     assert kept["m1"] == {(c, k), (c + 1, k)}
     assert kept["m1_edges"] == {((c, k), (c + 1, k))}
+
+
+# A spare contact node of a diffusion that a feasible solution left in use
+def test_spare_contact_node_that_no_flow_reaches_is_dropped(tech):
+    cell = netlist.read(ROOT / "cells" / "atoll_tinv_1.spice")
+    problem = route.Problem(cell.name, place.locate(place.place(cell, tech), tech), tech, cell.ports)
+    gate = next(term for term in problem.terms["ENB"] if term.kind == "gate").nodes[0]
+    _, g, k = gate
+    term = next(term for term in problem.terms["ENB"] if term.kind == "diffusion" and len(term.nodes) > 1)
+    by_distance = sorted(term.nodes, key=lambda node: abs(node[2] - k))
+    (_, c, near), (_, _, far) = by_distance[0], by_distance[-1]
+
+    # The flow runs along the gate track to the contact column, then along it to the nearer
+    # contact node; the farther one is used but joined to nothing.
+    step = 1 if c >= g else -1
+    path = [(column, k) for column in range(g, c + step, step)]
+    step = 1 if near >= k else -1
+    path += [(c, track) for track in range(k + step, near + step, step)]
+    assert (c, far) not in path
+    shapes = {"m1": {*path, (c, far)}, "m2": set(), "m1_edges": set(zip(path, path[1:])),
+              "m2_edges": set(), "vias": set()}
+    kept = route._connected(problem, "ENB", shapes, {gate})
+    assert kept["m1"] == set(path)
+
+
+def test_flows_that_start_on_unused_metal_fail(tech):
+    cell = netlist.read(ROOT / "cells" / "atoll_inv_1.spice")
+    problem = route.Problem(cell.name, place.locate(place.place(cell, tech), tech), tech, cell.ports)
+    shapes = {"m1": {(0, 3)}, "m2": set(), "m1_edges": set(), "m2_edges": set(), "vias": set()}
+    with pytest.raises(route.RouteError, match="no used metal of A at the start of its flows"):
+        route._connected(problem, "A", shapes, {("m1", 1, 6)})

@@ -57,7 +57,7 @@ module atoll_inv_1 (A, Y);
   not inverter (Y, A);
 
   specify
-    (A => Y) = (0.108958, 0.0895591);
+    (A => Y) = (0.108006, 0.0886276);
   endspecify
 endmodule
 `endcelldefine
@@ -72,7 +72,7 @@ module atoll_buf_1 (A, Y);
   buf driver (Y, A);
 
   specify
-    (A => Y) = (0.189576, 0.2048);
+    (A => Y) = (0.186154, 0.201506);
   endspecify
 endmodule
 `endcelldefine

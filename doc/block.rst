@@ -129,7 +129,7 @@ Results
 =======
 
 The figures below are from ``make block JOBS=8`` and ``signoff run signoff/atoll.toml -j 8`` at
-commit @COMMIT@ on 8 cores.
+commit 4f7f2f6 on 8 cores.
 
 .. list-table::
    :header-rows: 1

@@ -154,7 +154,7 @@ Figures
 
 The table gives one point of each main arc, at 0.2 ns input slew and 15 fF load, for each corner.
 The energy is the mean of the rise and the fall entries. The figures are from the committed
-Liberty files, written by ``make views JOBS=8`` at commit @COMMIT@, and the table is made from them
+Liberty files, written by ``make views JOBS=8`` at commit 4f7f2f6, and the table is made from them
 by ``python -m atoll.datasheet``.
 
 .. include:: characterisation_table.rst

@@ -37,7 +37,7 @@ in parallel (one ngspice thread each, in ``build/comparison``) and writes
 Figures
 =======
 
-The figures are from ``python -m atoll.comparison --jobs 8`` at commit @COMMIT@.
+The figures are from ``python -m atoll.comparison --jobs 8`` at commit 4f7f2f6.
 
 .. include:: comparison_table.rst
 
@@ -87,7 +87,7 @@ Each end holds half the longer gate (0.30 um), Cnt.f from gate to contact (0.11 
 (Cnt.a, 0.16 um), the diffusion's enclosure of the contact inside DigiBnd (Cnt.c, 0.05 um) and half
 of Act.b to the cell edge (0.105 um), which is 0.725 um. A contacted gate pitch is 0.98 um (N), and a
 diffusion break costs 1.45 um. The widths below are from ``python -m atoll.build --jobs 8`` at
-commit @COMMIT@. They are the same as at commit ca30094, before the generator's wiring work.
+commit 4f7f2f6. They are the same as at commit ca30094, before the generator's wiring work.
 
 .. list-table::
    :header-rows: 1
@@ -185,7 +185,7 @@ Four changes to the generator cut the figure, and no cell changed width:
      - 0.142
      - 0.152
      - 0.152
-   * - All four, commit @COMMIT@
+   * - All four, commit 4f7f2f6
      - 0.120
      - 0.125
      - 0.113
@@ -199,7 +199,7 @@ Four changes to the generator cut the figure, and no cell changed width:
      - 0.093
 
 The figure before was measured with ``benches/fo4.py`` on the netlist extracted from the layout of
-commit ca30094, at tt only. The figures of commits 6a92120 and @COMMIT@ are from
+commit ca30094, at tt only. The figures of commits 6a92120 and 4f7f2f6 are from
 ``signoff run signoff/atoll.toml -j 8``. The last row is the same bench on that netlist with every
 capacitor on Y removed, the coupling between A and Y included::
 
@@ -210,7 +210,7 @@ On the same bench the kit's ``sg13g2_inv_1`` gives 0.194 at 1.2 V (49.0 ps witho
 58.5 ps with it), not the 14 % that the plan quoted.
 
 The row is still missed, and it stays open in ``signoff/pending``. Magic's extraction of the
-inverter at commit @COMMIT@ gives the input 0.48 fF of wiring (0.58 fF at commit 6a92120): 0.19
+inverter at commit 4f7f2f6 gives the input 0.48 fF of wiring (0.58 fF at commit 6a92120): 0.19
 fF to VDD and the NWell, 0.16 fF to VSS and the well under the NMOS, 0.08 fF to the substrate
 and 0.05 fF to Y. The input's capacitors alone use 87 to 96 % of the allowance, and the
 capacitors on Y add 0.027 to 0.030 more, so the output's wire from drain to drain would have to

@@ -142,7 +142,7 @@ first values of ``defaultareacap`` and ``defaultperimeter`` in Magic's extractio
 compares two layouts of one cell. Against the gap, the poly is shorter, but the N contacts sit on
 the tracks that wires would cross on, so a busy cell may need more metal there.
 
-``python -m atoll.build --jobs 8`` at commit @COMMIT@ printed these choices, in fF of estimate:
+``python -m atoll.build --jobs 8`` at commit 4f7f2f6 printed these choices, in fF of estimate:
 
 .. list-table::
    :header-rows: 1

@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -233,12 +232,13 @@ def deck(netlist, corner, slew, load):
 
 # Run ngspice
 
-def run_ngspice(folder, text, init):
+def run_ngspice(folder, text):
+    """Run the deck in an empty folder with the characteriser's start-up file."""
     folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text(init)
+    try:
+        characterise.fresh_folder(folder)
+    except characterise.CharacteriseError as error:
+        raise DisableError(str(error)) from None
     (folder / "disable.sp").write_text(text)
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder.resolve()))
     try:
@@ -283,11 +283,7 @@ def read_measures(log, vdd):
 
 
 def simulate(netlist, corner, slew, load, work=WORK):
-    try:
-        init = characterise.spiceinit()
-    except characterise.CharacteriseError as error:
-        raise DisableError(str(error)) from None
-    log = run_ngspice(work, deck(netlist, corner, slew, load), init)
+    log = run_ngspice(work, deck(netlist, corner, slew, load))
     return read_measures(log, corner["vdd"])
 
 

@@ -49,8 +49,7 @@ def generate(spice, template, out_dir, route_limit=route.TIME_LIMIT):
                 draw.devices(candidate, geometry)
                 wired = draw.wires(candidate, routing)
                 draw.pins(candidate, routing, cell.ports)
-                estimate = draw.wiring_estimate(candidate, wired)
-                drawn.append((estimate, len(drawn), where, candidate, wired, routing))
+                drawn.append((draw.wiring_estimate(candidate, wired), where, candidate, wired, routing))
             if drawn:
                 break
             if extra < WIDEN_TRIES:
@@ -58,13 +57,14 @@ def generate(spice, template, out_dir, route_limit=route.TIME_LIMIT):
         else:
             raise BuildError(f"{cell.name}: does not route after {WIDEN_TRIES} wider tries; "
                              f"nets left open: {', '.join(failure.open_nets)}")
-        estimate, _, where, drawing, shapes, routing = min(drawn, key=lambda d: (round(d[0], 6), d[1]))
+        # min keeps the first of equal estimates, the one against the gap
+        kept = min(drawn, key=lambda d: round(d[0], 6))
+        estimate, where, drawing, shapes, routing = kept
         template = drawing.t
         width = geometry.width
-        others = [f"{d[0]:.2f} fF {d[2]}" for d in drawn if d[3] is not drawing]
+        others = "".join(f", against {d[0]:.2f} fF {d[1]}" for d in drawn if d is not kept)
         status = (f"placement {placement.status.lower()}, routing {routing.status.lower()}, "
-                  f"N diffusions {where} (wiring estimate {estimate:.2f} fF"
-                  + (f", against {others[0]})" if others else ")"))
+                  f"N diffusions {where} (wiring estimate {estimate:.2f} fF{others})")
     else:
         if cell.devices:
             raise BuildError(f"{spice}: a {entry.kind} cell has no devices")

@@ -120,12 +120,8 @@ class Template:
         self.uncontacted = {s: snap_up(self.length[s] + self.gate_uncontacted) for s in "np"}
 
     def band(self, side):
-        """Lowest bottom and highest top of a diffusion band."""
-        if side == "n" and self.n_at_gap:
-            return snap(self.n_top - self.n_width_max), self.n_top
-        if side == "n":
-            return self.n_bottom, snap(self.n_bottom + self.n_width_max)
-        return self.p_bottom, self.p_top_max
+        """Lowest bottom and highest top of a diffusion band: the span of its widest diffusion."""
+        return self.span(side, self.n_width_max if side == "n" else self.p_width_max)
 
     def span(self, side, width):
         """Bottom and top of a diffusion of this width: P starts at the gap, N ends at it or else

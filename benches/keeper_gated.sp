@@ -11,29 +11,26 @@ vsupply vdd 0 {vdd}
 * converge. A 1e15 ohm shunt on every node gives them a path and moves a driven node by femtoamperes.
 .option rshunt=1e15
 
+* Circuits
+* The hold cells and the cell that writes are simulated apart, each only as long as it needs, and
+* reset loads the second circuit.
+.param phase=0
+.if (phase == 0)
+
+* Hold: inputs disagree, X starts 30 % of the supply from its stored rail
+xhold_ab_high vdd 0 q2 vdd 0 atoll_c2_1
+xhold_ab_low vdd 0 q3 vdd 0 atoll_c2_1
+xhold_ba_high 0 vdd q4 vdd 0 atoll_c2_1
+xhold_ba_low 0 vdd q5 vdd 0 atoll_c2_1
+.include hold_trip.inc
+
+.else
+
 * Write: X rises and falls with B last, then with A last
 va a 0 pwl(0 0 2n 0 {2n+ramp} {vdd} 32n {vdd} {32n+ramp} 0 52n 0 {52n+ramp} {vdd} 62n {vdd} {62n+ramp} 0)
 vb b 0 pwl(0 0 12n 0 {12n+ramp} {vdd} 22n {vdd} {22n+ramp} 0 42n 0 {42n+ramp} {vdd} 72n {vdd} {72n+ramp} 0)
 x1 a b q1 vdd 0 atoll_c2_1
 cq1 q1 0 {cload}
-
-* Hold: inputs disagree, X starts 30 % of the supply from its stored rail
-x2 vdd 0 q2 vdd 0 atoll_c2_1
-x3 vdd 0 q3 vdd 0 atoll_c2_1
-x4 0 vdd q4 vdd 0 atoll_c2_1
-x5 0 vdd q5 vdd 0 atoll_c2_1
-.ic v(x2.X)={(1-start)*vdd} v(x3.X)={start*vdd} v(x4.X)={(1-start)*vdd} v(x5.X)={start*vdd}
-
-* Trip: a source forces X of x2 and x4 to a fraction of the supply, through a resistor that opens for the transient
-vfraction fraction 0 dc 0
-eforce2 f2 0 fraction 0 {vdd}
-eforce4 f4 0 fraction 0 {vdd}
-rforce_ab f2 m2 1m
-rforce_ba f4 m4 1m
-vforce_ab x2.X m2 0
-vforce_ba x4.X m4 0
-
-.tran 50p 82n
 
 * Written: X within 10 % of its new rail 5 ns after the last input's half-supply point
 .meas tran x_up_b find v(x1.X) at={12n+half+window}
@@ -49,14 +46,17 @@ vforce_ba x4.X m4 0
 .meas tran down_b trig v(b) val={vdd/2} fall=2 targ v(x1.X) val={vdd/2} fall=2
 .meas tran write_ns param='max(max(up_b, down_a), max(up_a, down_b)) * 1e9'
 
-* Held: X back within 10 % of its stored rail after 10 ns
-.meas tran x2_end find v(x2.X) at={hold}
-.meas tran x3_end find v(x3.X) at={hold}
-.meas tran x4_end find v(x4.X) at={hold}
-.meas tran x5_end find v(x5.X) at={hold}
-.meas tran held param='(x2_end > 0.9*vdd) * (x3_end < 0.1*vdd) * (x4_end > 0.9*vdd) * (x5_end < 0.1*vdd)'
+.endif
 
-* Trip from a DC sweep of the forced X
-.include hold_trip.inc
+.control
+* Write, after the hold and trip of the included control section
+* Print each circuit's analysis time before the next is loaded
+rusage time
+alterparam phase=1
+reset
+tran 50p 82n
+rusage time
+quit
+.endc
 
 .end

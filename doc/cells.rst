@@ -181,6 +181,16 @@ drives into X turns from sinking to sourcing is the loop's metastable point, and
 distance of that point from either rail is the trip. Every flag is read at a fixed time, so a
 miss prints 0 and the run still gives its other figures.
 
+The deck loads its cells in two circuits, one after the other, so that each cell is simulated
+only as long as it needs. The first holds the four hold cells. Its sweep first steps the forced X
+by 0.05 of the supply to bracket each crossing, and then by 0.005 across the brackets, so each
+crossing falls between the same two points as in one sweep of the whole supply at 0.005. Its 10 ns
+hold then runs with steps of up to 1 ns, because nothing moves once X is restored. The second
+circuit holds only the cell that writes, which runs the whole write sequence at steps of at most
+50 ps, so its delays are those of one simulation of the bench with every cell in it. A pair of
+crossings that falls and rises again within one 0.05 bracket is not seen by the first sweep. A
+sound keeper has one crossing there, and ``held`` does not depend on the sweep.
+
 The table gives the figures of ``signoff run signoff/atoll.toml -j 8`` at commit 6a92120. The limits
 are those of the specification (``gated_written``, ``gated_held``, ``gated_write_margin`` and
 ``gated_hold_margin``).
@@ -301,6 +311,10 @@ at half the supply, in the states that held a 1. RESET_B then rises in every inp
 ``released`` is 1 when Q lies within 10 % of VDD 5 ns later with A and B high, and stays within
 10 % of VSS for 10 ns in the other states. ``held`` and ``hold_trip`` are found with RESET_B high,
 as in the keeper bench.
+
+The deck loads three circuits in turn: the hold cells, run as in the keeper bench, one cell in each
+input state, which is cleared and released with steps of up to 0.5 ns because only levels are read
+from it, and the three cells that held a 1, whose clear is timed at steps of at most 50 ps.
 
 The table gives the figures of ``signoff run signoff/atoll.toml -j 8`` at commit 75bee5e. The limits
 are those of the specification (``c2r_cleared``, ``c2r_released``, ``c2r_held``,

@@ -18,9 +18,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/atoll.toml"
 CELL = "atoll_c2_1"
 BENCH = "keeper_gated"
-NETLIST = Path("build/extracted") / f"{CELL}.spice"
-BENCH_RUN = Path("build/signoff/atoll.sim.keeper_gated/spec/keeper_gated/tt")
 WORK = Path("build/crosscheck")
+NETLIST = Path("extracted") / f"{CELL}.spice"
+BENCH_RUN = Path("sim/spec") / BENCH / "tt"
 PORTS = "A B Q VDD VSS"
 
 KIT = "ihp-sg13g2"
@@ -497,17 +497,24 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Check the keeper bench's write delay and hold trip "
                                                  "with a second simulation of the extracted netlist.")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--work", type=Path, default=ROOT / WORK,
+                        help="folder for the extracted netlist, the bench's run and the second simulation's runs")
     args = parser.parse_args(argv)
+    work, jobs = args.work.resolve(), max(1, args.jobs)
+    netlist, bench_run = work / NETLIST, work / BENCH_RUN
+    extraction = ["extract", CONFIG, CELL, "-j", str(jobs), "--to", str(netlist.parent),
+                  "--out", str(work / "extract")]
+    simulation = ["sim", CONFIG, BENCH, "--corner", "tt", "--samples", "0", "-j", str(jobs),
+                  "--out", str(work / "sim")]
     start = time.monotonic()
     try:
-        run_signoff(["extract", CONFIG, CELL], ROOT / NETLIST, TIMEOUT["extract"])
-        netlist_text = read_netlist(ROOT / NETLIST)
-        run_signoff(["sim", CONFIG, BENCH, "--corner", "tt", "--samples", "0"], ROOT / BENCH_RUN / "run.log",
-                    TIMEOUT["sim"])
-        check_bench_run(ROOT / BENCH_RUN, netlist_text)
-        bench = read_bench(ROOT / BENCH_RUN / "run.log")
-        print(f"read the bench's figures from {BENCH_RUN / 'run.log'}", flush=True)
-        delays, trips = second_simulation(ROOT / NETLIST, ROOT / WORK, max(1, args.jobs))
+        run_signoff(extraction, netlist, TIMEOUT["extract"])
+        netlist_text = read_netlist(netlist)
+        run_signoff(simulation, bench_run / "run.log", TIMEOUT["sim"])
+        check_bench_run(bench_run, netlist_text)
+        bench = read_bench(bench_run / "run.log")
+        print(f"read the bench's figures from {bench_run / 'run.log'}", flush=True)
+        delays, trips = second_simulation(netlist, work / "second", jobs)
         rows = compare(bench, delays, trips)
     except CrosscheckError as error:
         print(f"crosscheck cannot run: {error}", flush=True)

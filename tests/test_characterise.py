@@ -81,8 +81,8 @@ def test_a_corner_the_limits_file_does_not_name_fails():
         characterise.corner_of("nokit")
 
 
-def test_the_command_refuses_a_corner_not_in_the_limits_file(capsys):
-    assert characterise.main(["atoll_inv_1", "--corners", "nokit"]) == 1
+def test_the_command_refuses_a_corner_not_in_the_limits_file(capsys, tmp_path):
+    assert characterise.main(["atoll_inv_1", "--corners", "nokit", "--out", str(tmp_path / "out")]) == 1
     assert "corner nokit is not in" in capsys.readouterr().err
 
 

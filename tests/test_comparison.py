@@ -31,7 +31,8 @@ def kit_lef():
 # Missing kit cell
 def test_a_missing_kit_cell_fails_the_command_and_names_it(tmp_path, capsys):
     out = tmp_path / "table.rst"
-    code = comparison.main(["--kit-cell", "atoll_inv_1=nokit_inv_1", "--out", str(out), "--work", str(tmp_path / "work")])
+    code = comparison.main(["--kit-cell", "atoll_inv_1=nokit_inv_1", "--out", str(out), "--work", str(tmp_path / "work"),
+                            "--extracted", str(tmp_path / "extracted")])
     captured = capsys.readouterr()
     print(captured.err.strip())
     assert code == 1
@@ -120,6 +121,9 @@ def test_a_run_that_fails_in_the_pool_fails_the_comparison(tmp_path):
 
 
 def test_the_command_stops_without_a_table_when_ngspice_fails(tmp_path):
+    cells = [pair.atoll.cell for pair in comparison.pairs()]
+    missing = [cell for cell in cells if not (ROOT / f"build/gds/{cell}.gds").is_file()]
+    assert not missing, f"build/gds lacks {', '.join(missing)}; run make cells first"
     tools = tmp_path / "tools"
     tools.mkdir()
     (tools / "ngspice").write_text("#!/bin/sh\necho 'Error: no simulator here'\nexit 1\n")

@@ -563,16 +563,36 @@ def test_signoff_that_writes_its_product_passes(tmp_path, monkeypatch):
 
 def test_main_without_signoff_exits_non_zero(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
-    assert crosscheck.main([]) == 2
+    assert crosscheck.main(["--work", str(tmp_path / "work")]) == 2
     assert "crosscheck cannot run: signoff is not on the PATH" in capsys.readouterr().out
+
+
+def test_main_keeps_the_netlist_and_the_bench_run_under_work(tmp_path, monkeypatch, capsys):
+    work = (tmp_path / "work").resolve()
+    run = work / "sim/spec/keeper_gated/tt"
+    made = bench_run(tmp_path)
+    (made / "run.log").write_text(re.sub(r"^hold_trip\s*=.*\n", "", LOG, flags=re.M))
+    (tmp_path / "atoll_c2_1.spice").write_text(NETLIST)
+    calls = tmp_path / "calls"
+    fake_signoff(tmp_path, monkeypatch, f'echo "$@" >> {calls}\ncase $1 in\n'
+                 f"extract) mkdir -p {work}/extracted && cp {tmp_path}/atoll_c2_1.spice {work}/extracted/ ;;\n"
+                 f"sim) mkdir -p {run} && cp {made}/* {run}/ ;;\nesac\n")
+    assert crosscheck.main(["--work", str(work), "--jobs", "2"]) == 2
+    assert calls.read_text().splitlines() == [
+        f"extract signoff/atoll.toml atoll_c2_1 -j 2 --to {work}/extracted --out {work}/extract",
+        f"sim signoff/atoll.toml keeper_gated --corner tt --samples 0 -j 2 --out {work}/sim",
+    ]
+    assert f"crosscheck cannot run: bench log {run}/run.log prints no hold_trip" in capsys.readouterr().out
 
 
 # Whole comparison
 
-def test_second_simulation_agrees_with_the_bench(capsys):
+def test_second_simulation_agrees_with_the_bench(tmp_path, capsys):
     for tool in ("signoff", "ngspice"):
         assert shutil.which(tool), f"{tool} is not on the PATH"
-    code = crosscheck.main([])
+    layout = crosscheck.ROOT / "build/gds" / f"{crosscheck.CELL}.gds"
+    assert layout.is_file(), f"no {layout}: run make cells first"
+    code = crosscheck.main(["--work", str(tmp_path / "work"), "--jobs", "4"])
     out = capsys.readouterr().out
     print(out)
     assert code == 0, out

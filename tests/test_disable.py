@@ -13,6 +13,10 @@ CASES = Path(__file__).parent / "cases" / "disable"
 CORNER = {"name": "tt", "process": "tt", "vdd": 3.3, "temp": 25, "res": "typ", "cap": "typ", "hbt": "typ"}
 
 
+def require_netlist():
+    assert disable.NETLIST.is_file(), f"no {disable.NETLIST}: run make characterise first"
+
+
 def run(capsys, *arguments, work):
     code = disable.main([*arguments, "--work", str(work)])
     out = capsys.readouterr().out
@@ -60,6 +64,7 @@ def doubled_middle(values):
 # Committed Liberty and planted faults
 
 def test_committed_liberty_agrees(capsys, tmp_path):
+    require_netlist()
     code, out = run(capsys, work=tmp_path)
     assert code == 0
     assert "at slew 0.5 ns, load 0.015 pF" in out
@@ -68,6 +73,7 @@ def test_committed_liberty_agrees(capsys, tmp_path):
 
 
 def test_exchanged_disable_delays_fail(capsys, tmp_path):
+    require_netlist()
     path = edited_copy(tmp_path, lambda values: {**values, "cell_rise": values["cell_fall"], "cell_fall": values["cell_rise"]})
     code, out = run(capsys, "--lib", str(path), work=tmp_path / "run")
     assert code == 1
@@ -78,6 +84,7 @@ def test_exchanged_disable_delays_fail(capsys, tmp_path):
 @pytest.mark.parametrize("name, edge", [("cell_rise", "rise"), ("cell_fall", "fall"),
                                         ("rise_transition", "rise_transition"), ("fall_transition", "fall_transition")])
 def test_one_doubled_disable_entry_fails(capsys, tmp_path, name, edge):
+    require_netlist()
     path = edited_copy(tmp_path, lambda values: {**values, name: doubled_middle(values[name])})
     code, out = run(capsys, "--lib", str(path), work=tmp_path / "run")
     assert code == 1
@@ -215,6 +222,7 @@ def test_deck_follows_the_definition():
 @pytest.fixture(scope="module")
 def simulated(tmp_path_factory):
     """Both delays at the table point and at 10 fF less load."""
+    require_netlist()
     table = disable.read_liberty(disable.LIBERTY, disable.read_corner())
     work = tmp_path_factory.mktemp("hand")
     heavy, _ = disable.simulate(disable.NETLIST, disable.read_corner(), table["slew"], table["load"], work / "heavy")

@@ -44,14 +44,23 @@ HEADER = characterise.model_lines(CORNER)
 
 
 def extracted(cell):
-    """The extracted netlist of a cell; the kit's inverter is extracted here when it is missing."""
+    """The extracted netlist of one of the library's cells."""
     path = EXTRACTED / f"{cell}.spice"
-    if not path.is_file() and cell.startswith("sg13g2_"):
-        print(f"extracting {cell}", flush=True)
-        done = subprocess.run(["signoff", "extract", "signoff/atoll.toml", cell], cwd=ROOT, capture_output=True, text=True,
-                              timeout=300)
-        assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    assert path.is_file(), f"no {path}: run make characterise (or signoff extract signoff/atoll.toml {cell}) first"
+    assert path.is_file(), f"no {path}: run make characterise first"
+    return path
+
+
+@pytest.fixture(scope="session")
+def kit_inverter(tmp_path_factory):
+    """The kit's inverter, extracted into a folder of its own."""
+    folder = tmp_path_factory.mktemp("kit_inverter")
+    print(f"extracting sg13g2_inv_1 into {folder}", flush=True)
+    done = subprocess.run(["signoff", "extract", "signoff/atoll.toml", "sg13g2_inv_1", "-j", "1",
+                           "--to", str(folder / "extracted"), "--out", str(folder / "extract")],
+                          cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    path = folder / "extracted/sg13g2_inv_1.spice"
+    assert path.is_file(), f"signoff extract wrote no {path}"
     return path
 
 
@@ -165,10 +174,9 @@ def test_a_cell_that_never_switches_fails_its_measures(tmp_path):
 
 # Other cells through the same function
 
-def test_the_kits_inverter_runs_at_its_own_supply(tmp_path):
-    netlist = extracted("sg13g2_inv_1")
-    wired = fo4.simulate(netlist, "sg13g2_inv_1", 1.2, HEADER, tmp_path)
-    bare = fo4.simulate(netlist, "sg13g2_inv_1", 1.2, HEADER, tmp_path, wiring=False)
+def test_the_kits_inverter_runs_at_its_own_supply(tmp_path, kit_inverter):
+    wired = fo4.simulate(kit_inverter, "sg13g2_inv_1", 1.2, HEADER, tmp_path)
+    bare = fo4.simulate(kit_inverter, "sg13g2_inv_1", 1.2, HEADER, tmp_path, wiring=False)
     wiring = wired.mean / bare.mean - 1
     print(f"sg13g2_inv_1 at tt, 1.2 V: delay {wired.mean * 1e12:.2f} ps, without wiring {bare.mean * 1e12:.2f} ps, "
           f"wiring {wiring:.4f}")

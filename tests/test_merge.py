@@ -267,6 +267,7 @@ def test_garbled_def_fails(tmp_path, content, problem):
 
 
 def test_def_that_klayout_cannot_parse_fails(tmp_path):
+    require_cells()
     path = variant(tmp_path, "+ PLACED ( 960 0 ) N ;", "+ PLACED ( 960 0 ) Q ;")
     out = tmp_path / "block.gds"
     message = failure(run_merge(path, out), out)
@@ -310,6 +311,7 @@ def test_gds_cell_calling_a_missing_cell_fails(tmp_path):
 
 
 def test_def_layer_outside_the_kit_table_fails(tmp_path, kit):
+    require_cells()
     # LOCKED is a layer of the kit's technology LEF with no GDS layer in its table
     path = variant(tmp_path, "+ ROUTED Metal1 440 + SHAPE FOLLOWPIN ( 0 5040 )",
                    "+ ROUTED LOCKED 440 + SHAPE FOLLOWPIN ( 0 5040 )")
@@ -320,6 +322,7 @@ def test_def_layer_outside_the_kit_table_fails(tmp_path, kit):
 
 
 def test_unknown_via_fails(tmp_path):
+    require_cells()
     path = variant(tmp_path, "( * 2520 ) via1_stack", "( * 2520 ) via1_missing")
     out = tmp_path / "block.gds"
     message = failure(run_merge(path, out), out)
@@ -327,6 +330,7 @@ def test_unknown_via_fails(tmp_path):
 
 
 def test_unplaced_component_fails(tmp_path):
+    require_cells()
     path = variant(tmp_path, "COMPONENTS 3 ;\n", "COMPONENTS 4 ;\n- inv_2 atoll_inv_1 + UNPLACED ;\n")
     out = tmp_path / "block.gds"
     assert failure(run_merge(path, out), out) == f"merge failed: {path} lists 4 components, of which KLayout placed 3"

@@ -16,7 +16,9 @@ NETS = {
 }
 
 
-@pytest.fixture(scope="module", params=sorted(NETS))
+# Each cell's routing is one CP-SAT run of up to a minute, so its tests share a pytest-xdist worker
+@pytest.fixture(scope="module", params=[pytest.param(cell, marks=pytest.mark.xdist_group(f"route_{cell}"))
+                                        for cell in sorted(NETS)])
 def routed(request, tech):
     cell = netlist.read(ROOT / "cells" / f"{request.param}.spice")
     placement = place.place(cell, tech)

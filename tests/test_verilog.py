@@ -296,9 +296,9 @@ def test_modules_are_the_logic_cells_with_the_schematics_ports(models):
             assert f"module {entry.name} " not in text
 
 
-def test_models_compile_without_warnings(models):
+def test_models_compile_without_warnings(models, tmp_path):
     assert shutil.which("iverilog"), "iverilog is not on PATH"
-    run = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(models.with_suffix(".vvp")), str(models)],
+    run = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "atoll.vvp"), str(models)],
                          capture_output=True, text=True, timeout=60)
     assert run.returncode == 0 and not run.stderr.strip() and not run.stdout.strip(), run.stdout + run.stderr
 

@@ -56,11 +56,12 @@ block: $(VENV)
 # Test and sign off
 check: test signoff
 
+# Each prints its wall and CPU time, and CI records them as stages of its own.
 test: $(VENV)
-	@start=$$(date +%s); $(PY) -m pytest -v tests && echo "==== pytest: $$(( $$(date +%s) - start )) s"
+	@.ci/timed pytest $(PY) -m pytest -v -n $(JOBS) --dist loadgroup tests
 
 signoff:
-	@start=$$(date +%s); signoff run $(CONFIG) -j $(JOBS) && echo "==== signoff run: $$(( $$(date +%s) - start )) s"
+	@.ci/timed "signoff run, library" signoff run $(CONFIG) -j $(JOBS)
 
 # Write the mismatch report from the last signoff run
 mismatch: $(VENV)

@@ -307,3 +307,64 @@ above. Its findings are numbered on from the first round.
        stored-high state and a rise arc when A and B are high, which
        signoff's arcs check simulates again. ``lctrl_released`` comes with
        ``atoll_lctrl_1``.
+
+Third round: timing views and the second release
+================================================
+
+The third round of *Design review of the ATOLL plan* followed the first release's routing and
+reviewed the view conventions, the build-each-cell-whole rule of the second release and the CI
+budget. Its findings are numbered on from the second round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 14 30 9 25 18
+
+   * - \#
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The second release does not fit CI on 2 cores
+     - Each 100-sample bench cost about 900 CPU-s (runs of 8.6 to 8.9 s), and pytest ran one test
+       at a time. Five more such benches and the new arcs would take the run to 85 to 90 minutes
+       on 2 cores, and a cell landing one at a time never shows it.
+     - high
+     - CI prints each stage's CPU time beside its wall time and a budget per stage in CPU-seconds,
+       a sampled bench run costs at most 2.5 CPU-s, and pytest runs on every core.
+     - Covered for the first release: ``.ci/run`` times each stage with ``.ci/timed`` and prints
+       ``.ci/budget.py``'s table of stage times beside the budget, the estimate for two cores and
+       the analysis time of every sampled bench run. ``keeper_gated`` and ``c2r`` load their cells
+       in circuits of their own, and pytest runs in ``JOBS`` processes. The README gives the
+       figures of a clean run.
+   * - 18
+     - A pulse-width attribute is not simulated
+     - signoff's arcs check only notes a ``min_pulse_width_low`` attribute, so a padded width
+       passes.
+     - medium
+     - RESET_B's pulse width is a ``min_pulse_width`` timing group.
+     - Not built yet. It comes with the timing views, and its row is in ``signoff/pending``.
+   * - 19
+     - OpenSTA switches ``clear`` arcs off
+     - By default OpenSTA disables clear arcs, so its SDF gives RESET_B to Q as 0.000 ns, and a
+       test of COND alone passes.
+     - medium
+     - Every OpenSTA script sets ``sta_preset_clear_arcs_enabled 1``, and the SDF test compares
+       RESET_B to Q with the table value.
+     - Not built yet. It comes with the timing views, and its row is in ``signoff/pending``.
+   * - 20
+     - ``max_capacitance`` lies outside the tables
+     - The slew rule gives loads of 0.09 to 0.49 pF against a last table load of 0.1 pF, which
+       nothing compares with ngspice.
+     - medium
+     - ``max_capacitance`` is the smaller of the rule's load and the last characterised load.
+     - Not built yet. It comes with the timing views, and its row is in ``signoff/pending``.
+   * - 21
+     - The inverter's wiring row has no way to close
+     - ``inv_fo4_wiring`` stays pending with no action named.
+     - low
+     - The NMOS at 1.0 um was measured and gave 0.103 to 0.114, so the row stays pending with the
+       four rounds' records and no cell is widened for it.
+     - Covered: ``inv_fo4_wiring`` is measured and printed at every run and stays in
+       ``signoff/pending`` with its reason.

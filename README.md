@@ -58,7 +58,7 @@ make
 make check
 ```
 
-`make` creates `.venv` from `requirements.txt` when it is missing or older than that file. It then builds every drawn cell into `build/gds/<cell>.gds` and writes the library abstract `build/lef/atoll.lef`, with one process per cell. Next it extracts the cells with logic, characterises them in ngspice at tt, ss and ff, and writes the Liberty files into `build/lib` and the Verilog models into `build/verilog` (`doc/characterisation.rst`). Last, it checks the test block's netlist, simulates its ring in Icarus Verilog, places and routes the block with OpenROAD (`flow/block.tcl`) and writes its GDS, `build/block/atoll_block.gds`. The committed views `lef/atoll.lef`, `lib/*.lib` and `verilog/atoll.v` change only through `make views`, and signoff's `rebuilt` check fails when one differs from the built one. `make check` runs the tests with pytest and then runs `signoff run signoff/atoll.toml`. By default both use every core of the machine. To use fewer, set `JOBS` (for example, `make check JOBS=2`).
+`make` creates `.venv` from `requirements.txt` when it is missing or older than that file. It then builds every drawn cell into `build/gds/<cell>.gds` and writes the library abstract `build/lef/atoll.lef`, with one process per cell. Next it extracts the cells with logic, characterises them in ngspice at tt, ss and ff, and writes the Liberty files into `build/lib` and the Verilog models into `build/verilog` (`doc/characterisation.rst`). Last, it checks the test block's netlist, simulates its ring in Icarus Verilog, places and routes the block with OpenROAD (`flow/block.tcl`) and writes its GDS, `build/block/atoll_block.gds`. The committed views `lef/atoll.lef`, `lib/*.lib` and `verilog/atoll.v` change only through `make views`, and signoff's `rebuilt` check fails when one differs from the built one. `make check` runs the tests with pytest and then runs `signoff run signoff/atoll.toml`. By default both use every core of the machine, and pytest runs the tests in `JOBS` processes, each test in folders of its own. To use fewer cores, set `JOBS` (for example, `make check JOBS=2`).
 
 | Target | Action |
 |---|---|
@@ -68,7 +68,7 @@ make check
 | `characterise` | extracted netlists in `build/extracted`, tables in `build/characterise`, Liberty in `build/lib` and Verilog in `build/verilog` |
 | `views` | copies the built abstract, Liberty and Verilog over the committed views |
 | `block` | checks `flow/atoll_block.v`, simulates its ring, places and routes it and writes the block's DEF, database and GDS in `build/block`, from the cells and views already built |
-| `test` | pytest on `tests/` |
+| `test` | pytest on `tests/`, in `JOBS` processes |
 | `signoff` | `signoff run signoff/atoll.toml` |
 | `check` | `test`, then `signoff` |
 | `mismatch` | writes `doc/mismatch.rst` from the report of the last signoff run |

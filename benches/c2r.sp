@@ -41,6 +41,13 @@ x2 vdd vdd r q2 vdd 0 atoll_c2r_1
 x3 vdd 0 r q3 vdd 0 atoll_c2r_1
 x5 0 vdd r q5 vdd 0 atoll_c2r_1
 .ic v(x3.X)=0 v(x5.X)=0
+
+* Solver aid
+* Every X here is driven by its stack or set by .ic, so the operating point can start from the
+* inverted inputs and XN that the cells will hold, which saves most of its Newton iterations.
+* The hold circuit has no such guesses, because there a cut keeper leaves X floating.
+.nodeset v(x1.an)={vdd} v(x1.bn)={vdd} v(x1.xn)={vdd} v(x2.an)=0 v(x2.bn)=0 v(x2.xn)=0
+.nodeset v(x3.an)=0 v(x3.bn)={vdd} v(x3.xn)={vdd} v(x5.an)={vdd} v(x5.bn)=0 v(x5.xn)={vdd}
 cq1 q1 0 {cload}
 cq2 q2 0 {cload}
 cq3 q3 0 {cload}
@@ -60,6 +67,8 @@ x2 vdd vdd r q2 vdd 0 atoll_c2r_1
 x4 vdd 0 r q4 vdd 0 atoll_c2r_1
 x6 0 vdd r q6 vdd 0 atoll_c2r_1
 .ic v(x4.X)={vdd} v(x6.X)={vdd}
+.nodeset v(x2.an)=0 v(x2.bn)=0 v(x2.xn)=0 v(x4.an)=0 v(x4.bn)={vdd} v(x4.xn)=0
+.nodeset v(x6.an)={vdd} v(x6.bn)=0 v(x6.xn)=0
 cq2 q2 0 {cload}
 cq4 q4 0 {cload}
 cq6 q6 0 {cload}

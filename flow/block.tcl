@@ -133,7 +133,11 @@ step "power grid" {
     pdngen
 }
 
+# Place on one thread
+# The placer gains nothing from threads on a block of this size, and on a loaded host its eight
+# threads once spun for 14 s of wall and 50 s of CPU time. The placement is the same either way.
 step "placement" {
+    set_thread_count 1
     set_routing_layers -signal Metal2-Metal5
     global_placement -skip_io -density $placement_density
     place_pins -hor_layers Metal3 -ver_layers Metal2
@@ -144,6 +148,7 @@ step "placement" {
 }
 
 step "global route" {
+    set_thread_count $jobs
     global_route -congestion_iterations 50 -allow_congestion
 }
 

@@ -230,9 +230,12 @@ are those of the specification (``gated_written``, ``gated_held``, ``gated_write
      - 0.816
      - 0.459
 
-Over 100 mismatch samples at tt every sample is written and held. At 3 sigma ``write_ns`` lies
-between 0.680 and 0.739 ns (limits 0.05 and 2.5 ns) and ``hold_trip`` between 0.467 and 0.479 of
-VDD (limit at least 0.30). ``doc/mismatch.rst`` gives the fractions and margins of the same run.
+The same command at commit 1afdcbc, with the deck that loads its circuits apart, gave the same
+figures at every corner. Over 100 mismatch samples at tt in that run every sample is written and
+held. At 3 sigma ``write_ns`` lies between 0.684 and 0.739 ns (limits 0.05 and 2.5 ns) and
+``hold_trip`` between 0.467 and 0.479 of VDD (limit at least 0.30). The samples draw other
+mismatch than in the earlier deck, because each circuit holds other cells. ``doc/mismatch.rst``
+gives the fractions and margins of the same run.
 The test ``tests/test_crosscheck.py`` compares ``write_ns`` and ``hold_trip`` at tt with a plain
 transient and with a bisection of 10 ns transients on the start distance of X.
 
@@ -361,8 +364,9 @@ are those of the specification (``c2r_cleared``, ``c2r_released``, ``c2r_held``,
      - 1.440
      - 0.459
 
-Over 100 mismatch samples at tt, ``reset_ns`` lies between 1.299 and 1.339 ns at 3 sigma (limits
-0.05 and 2.5 ns) and ``hold_trip`` between 0.466 and 0.479 of VDD (limit at least 0.30).
+The same command at commit 1afdcbc gave the same figures at every corner. Over 100 mismatch
+samples at tt in that run, ``reset_ns`` lies between 1.299 and 1.339 ns at 3 sigma (limits 0.05 and
+2.5 ns) and ``hold_trip`` between 0.467 and 0.479 of VDD (limit at least 0.30).
 
 The planted fault ``reset_ignored`` ties the RESET_B inputs of both NAND2 gates high, so each
 NAND2 acts as an inverter, and the bench must then print ``cleared`` = 0.

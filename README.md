@@ -74,7 +74,22 @@ make check
 | `mismatch` | writes `doc/mismatch.rst` from the report of the last signoff run |
 | `clean` | removes `build/` and the Python caches, and keeps `.venv` |
 
-`.ci/run` is the script that CI runs. It installs the missing system packages, checks that the tools above are present, then runs `make cells`, `make characterise`, `make block` and `make check`, and prints the time of each stage. You can run it on your own machine with `bash .ci/run`.
+`.ci/run` is the script that CI runs. It installs the missing system packages, checks that the tools above are present, then runs `make cells`, `make characterise`, `make block` and `make check`. Each stage, and each half of `make check`, runs under `.ci/timed`, which prints the stage's wall time and the CPU time (user plus system) of every process that the stage ran. At the end CI prints the open items and a table of these times beside each stage's share of the CPU budget. The budget is set for the whole library, 16 cells and the study, so that CI ends within 60 minutes on a machine with 2 cores. The table marks a stage that is over its share and estimates the run on 2 cores as the install stage's wall time plus half the CPU time of every other stage. It also gives the mean and the largest ngspice analysis time of the sampled runs of each bench, and a run may take at most 2.5 s. You can run CI on your own machine with `bash .ci/run`.
+
+A clean clone at commit 1afdcbc, run with `CI=true HOME=$(mktemp -d) bash .ci/run` on 8 cores, took 9 min 42 s:
+
+| Stage | CPU budget | Wall | CPU | Estimate on 2 cores |
+|---|---|---|---|---|
+| install | 90 s of wall time | 42 s | 40 s | 42 s |
+| cells and views | 1,000 s | 114 s | 331 s | 165 s |
+| extraction and characterisation | 1,200 s | 100 s | 641 s | 321 s |
+| block | 60 s | 9 s | 15 s | 8 s |
+| pytest | 500 s | 89 s | 443 s | 221 s |
+| signoff run, library, with the mismatch report | 4,000 s | 228 s | 1,138 s | 569 s |
+| signoff run, study | 200 s | not built | | |
+| whole run | 60 min on 2 cores | 9 min 42 s | 2,608 s | 22 min 5 s |
+
+In the same run the 100 sampled runs of `keeper_gated` took 1.31 s of analysis time on average and 1.75 s at most, and those of `c2r` 1.22 s and 1.62 s.
 
 ## Sign-off
 
@@ -97,10 +112,10 @@ Every open item is a row of `signoff/pending`, with a key and a reason of a few 
 | `atoll/` | the Python package: kit, template, netlist, place, route, draw, lef, generate, build, picture, characterise, liberty, verilog, the datasheet table (datasheet), the comparison with the kit's cells (comparison), the mismatch report (mismatch) and the second simulations of the keeper bench (crosscheck) and of the disable arcs (disable); effort comes with later work |
 | `cells/` | the schematics, written directly in SPICE |
 | `lef/`, `lib/`, `verilog/` | committed views |
-| `benches/` | signoff benches |
+| `benches/` | signoff benches, and the hold and trip method that the C-element benches include (`hold_trip.inc`) |
 | `flow/` | test block netlist and its generator and check, OpenROAD script and its settings, GDS merge, block picture |
 | `signoff/` | configurations, locked limits copy, pending list |
 | `doc/` | user guide: template, cells, characterisation, test block, comparison with the kit's cells, mismatch report, design review; studies come with later work |
 | `tests/` | pytest, with inputs written here in `tests/cases/`, files taken from elsewhere in `tests/fixtures/` and the planted faults in `tests/faults/` |
-| `.ci/run` | the CI script |
+| `.ci/` | the CI script (`run`), its install stage, the stage timer (`timed`) and the budget table (`budget.py`) |
 | `build/` | generated layouts, netlists and signoff logs, not committed |

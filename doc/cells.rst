@@ -183,13 +183,13 @@ miss prints 0 and the run still gives its other figures.
 
 The deck loads its cells in two circuits, one after the other, so that each cell is simulated
 only as long as it needs. The first holds the four hold cells. Its sweep first steps the forced X
-by 0.05 of the supply to bracket each crossing, and then by 0.005 across the brackets, so each
-crossing falls between the same two points as in one sweep of the whole supply at 0.005. Its 10 ns
-hold then runs with steps of up to 1 ns, because nothing moves once X is restored. The second
-circuit holds only the cell that writes, which runs the whole write sequence at steps of at most
-50 ps, so its delays are those of one simulation of the bench with every cell in it. A pair of
-crossings that falls and rises again within one 0.05 bracket is not seen by the first sweep. A
-sound keeper has one crossing there, and ``held`` does not depend on the sweep.
+by 0.04 of the supply from 0.02 to 0.98 to bracket each crossing, and then by 0.005 across the
+brackets, so each crossing falls between the same two points as in one sweep of the whole supply at
+0.005. Its 10 ns hold then runs with steps of up to 1 ns, because nothing moves once X is restored.
+The second circuit holds only the cell that writes, which runs the whole write sequence at steps of
+at most 50 ps, so its delays are those of one simulation of the bench with every cell in it. A
+crossing that rises and falls back within one 0.04 step is not seen by the first sweep. A sound
+keeper has one crossing there, and ``held`` does not depend on the sweep.
 
 The table gives the figures of ``signoff run signoff/atoll.toml -j 8`` at commit 6a92120. The limits
 are those of the specification (``gated_written``, ``gated_held``, ``gated_write_margin`` and

@@ -28,14 +28,14 @@ $(VENV): requirements.txt
 build: cells characterise block
 
 cells: $(VENV)
-	$(PY) -m atoll.build --jobs $(JOBS)
+	$(PY) -m atoll.layout.build --jobs $(JOBS)
 
 # Extract and characterise the cells with logic, and write Liberty and Verilog from the tables
 characterise: $(VENV)
 	signoff extract $(CONFIG) $(LOGIC_CELLS)
-	$(PY) -m atoll.characterise --jobs $(JOBS)
-	$(PY) -m atoll.liberty --out build/lib
-	$(PY) -m atoll.verilog --lib build/lib/$(TYPICAL) --out build/verilog/atoll.v
+	$(PY) -m atoll.timing.characterise --jobs $(JOBS)
+	$(PY) -m atoll.timing.liberty --out build/lib
+	$(PY) -m atoll.timing.verilog --lib build/lib/$(TYPICAL) --out build/verilog/atoll.v
 
 # Copy the built views over the committed ones; signoff's rebuilt check compares them
 views: cells characterise
@@ -65,7 +65,7 @@ signoff:
 
 # Write the mismatch report from the last signoff run
 mismatch: $(VENV)
-	$(PY) -m atoll.mismatch
+	$(PY) -m atoll.studies.mismatch
 
 clean:
 	rm -rf build .pytest_cache

@@ -170,7 +170,7 @@ def environment(work):
     if os.environ.get("SPICE_USERINIT_DIR"):
         return dict(os.environ)
     sys.path.insert(0, str(ROOT))
-    from atoll.characterise import spiceinit
+    from atoll.timing.characterise import spiceinit
     (work / ".spiceinit").write_text(spiceinit())
     return dict(os.environ, SPICE_USERINIT_DIR=str(work.resolve()))
 
@@ -224,7 +224,7 @@ def simulate(netlist, cell, vdd, header, work, wiring=True):
 def kit_header(corner_name):
     """The model lines of a corner of the limits file, as signoff loads them."""
     sys.path.insert(0, str(ROOT))
-    from atoll.characterise import CharacteriseError, corner_of, model_lines
+    from atoll.timing.characterise import CharacteriseError, corner_of, model_lines
     try:
         corner = corner_of(corner_name, ROOT / "signoff/atoll.limits.toml")
         lines = model_lines(corner)

@@ -9,7 +9,7 @@ Every device is a thick-oxide ``sg13_hv_nmos`` or ``sg13_hv_pmos`` at the rated 
 width, and 0.50 um is the narrowest width that the library uses.
 
 Widths are in sites of 0.48 um. The layouts are made by ``make`` and the pictures by
-``python -m atoll.picture <cell>``. In the pictures Activ is green, GatPoly red, Metal1 blue, Via1
+``python -m atoll.layout.picture <cell>``. In the pictures Activ is green, GatPoly red, Metal1 blue, Via1
 white and Metal2 purple.
 
 .. list-table::

@@ -5,9 +5,9 @@ Characterisation
 ATOLL's timing and power views are made by the project's own characteriser from the netlists that
 ``signoff extract`` writes, so the tables describe the cells with their wiring capacitance. You
 build them with ``make characterise`` (part of ``make``). It extracts the cells with logic,
-simulates them in ngspice (``python -m atoll.characterise``), writes the Liberty files into
-``build/lib`` (``python -m atoll.liberty``) and the Verilog models into ``build/verilog``
-(``python -m atoll.verilog``). ``make views`` copies them over the committed views, and signoff's
+simulates them in ngspice (``python -m atoll.timing.characterise``), writes the Liberty files into
+``build/lib`` (``python -m atoll.timing.liberty``) and the Verilog models into ``build/verilog``
+(``python -m atoll.timing.verilog``). ``make views`` copies them over the committed views, and signoff's
 ``rebuilt`` check fails when a committed view differs from the one just built.
 
 Corners
@@ -128,7 +128,7 @@ a 100 kOhm resistor pulls Y towards the other rail throughout. The disable delay
 50 % crossing to Y moving 10 % of VDD from where the driver held it, and the disable transition is
 Y's 20 % to 80 % time on its way from there to the pull's rail. Both therefore hold the pull's own
 RC time, about 0.1 RC and 1.4 RC. OpenSTA needs the transition tables (without them it gives
-warning 1210). signoff does not simulate disable arcs, so ``python -m atoll.disable`` compares the
+warning 1210). signoff does not simulate disable arcs, so ``python -m atoll.timing.disable`` compares the
 two disable delays at 0.5 ns and 15 fF with a second simulation of its own, and its test runs in
 ``make check``.
 
@@ -155,7 +155,7 @@ Figures
 The table gives one point of each main arc, at 0.2 ns input slew and 15 fF load, for each corner.
 The energy is the mean of the rise and the fall entries. The figures are from the committed
 Liberty files, written by ``make views JOBS=8`` at commit 4f7f2f6, and the table is made from them
-by ``python -m atoll.datasheet``.
+by ``python -m atoll.timing.datasheet``.
 
 .. include:: characterisation_table.rst
 

@@ -6,7 +6,7 @@ This page sets ATOLL's cells beside the nearest cells of the kit's own standard-
 ``sg13g2_stdcell``. Both sides are measured the same way, on the netlists that ``signoff extract``
 writes (devices and wiring capacitors from Magic), with the same benches, each at its own
 library's typical corner: ATOLL at tt, 3.3 V and 25 C, the kit's cells at tt, 1.2 V and 25 C. You
-make the table with ``python -m atoll.comparison``, which extracts the ten cells, runs the benches
+make the table with ``python -m atoll.studies.comparison``, which extracts the ten cells, runs the benches
 in parallel (one ngspice thread each, in ``build/comparison``) and writes
 ``doc/comparison_table.rst``.
 
@@ -37,7 +37,7 @@ in parallel (one ngspice thread each, in ``build/comparison``) and writes
 Figures
 =======
 
-The figures are from ``python -m atoll.comparison --jobs 8`` at commit 4f7f2f6.
+The figures are from ``python -m atoll.studies.comparison --jobs 8`` at commit 4f7f2f6.
 
 .. include:: comparison_table.rst
 
@@ -86,7 +86,7 @@ A cell's width is the sum of its gate pitches and its two ends, rounded up to wh
 Each end holds half the longer gate (0.30 um), Cnt.f from gate to contact (0.11 um), the contact
 (Cnt.a, 0.16 um), the diffusion's enclosure of the contact inside DigiBnd (Cnt.c, 0.05 um) and half
 of Act.b to the cell edge (0.105 um), which is 0.725 um. A contacted gate pitch is 0.98 um (N), and a
-diffusion break costs 1.45 um. The widths below are from ``python -m atoll.build --jobs 8`` at
+diffusion break costs 1.45 um. The widths below are from ``python -m atoll.layout.build --jobs 8`` at
 commit 4f7f2f6. They are the same as at commit ca30094, before the generator's wiring work.
 
 .. list-table::

@@ -94,7 +94,7 @@ Findings
        keepers. The fraction rows remain for the mismatch report.
      - Covered for the gated keeper: ``gated_write_margin`` and
        ``gated_hold_margin`` over 100 samples, and ``doc/mismatch.rst``,
-       written by ``python -m atoll.mismatch`` from signoff's report, which
+       written by ``python -m atoll.studies.mismatch`` from signoff's report, which
        lists the fractions, the margins and every sample that missed. The
        weak keeper follows with ``atoll_c2w_1``.
    * - 7
@@ -149,7 +149,7 @@ Findings
        disable delay at one point with a second simulation.
      - Covered: the disable arcs of ``atoll_tinv_1`` carry transition
        tables, and OpenSTA reads the Liberty with no warning in signoff's
-       liberty check. ``python -m atoll.disable`` (run by
+       liberty check. ``python -m atoll.timing.disable`` (run by
        ``tests/test_disable.py``) compares both disable delays and both
        transitions at 0.5 ns and 15 fF with a second simulation of its own,
        and a copy with the two delays exchanged or one doubled fails it.
@@ -274,7 +274,7 @@ above. Its findings are numbered on from the first round.
      - Covered for ``atoll_c2_1``: ``keeper_gated`` finds ``hold_trip`` as
        the rising zero crossing of the current that the cell drives into a
        forced X, in both holding states, and ``gated_hold_margin`` judges it
-       at 3 sigma. ``python -m atoll.crosscheck`` (run by pytest) compares it
+       at 3 sigma. ``python -m atoll.studies.crosscheck`` (run by pytest) compares it
        at tt with a bisection of 10 ns transients on the ``.ic`` start
        distance, within 0.01 of VDD. The ``c2r`` bench finds ``hold_trip``
        of ``atoll_c2r_1`` in the same way, judged by ``c2r_hold_margin``. The
@@ -290,7 +290,7 @@ above. Its findings are numbered on from the first round.
      - Covered for ``gated_write_margin`` and ``c2r_reset_margin``, whose
        locked min of 0.05 ns ``keeper_gated`` and ``c2r`` meet with
        ``write_ns`` and ``reset_ns`` in nanoseconds.
-       ``python -m atoll.crosscheck`` compares ``write_ns`` with a plain
+       ``python -m atoll.studies.crosscheck`` compares ``write_ns`` with a plain
        transient of its own. ``weak_write_margin`` follows with
        ``atoll_c2w_1``.
    * - 16

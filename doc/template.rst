@@ -8,7 +8,7 @@ the VDD rail.
 
 The generator reads every rule value from the kit's ``sg13g2_tech_default.json``, every layer from
 the kit's ``sg13g2.lyp`` and the two routing pitches from the kit's technology LEF, so no number of
-the kit is typed into the project. The values below are the ones that ``python -m atoll.template``
+the kit is typed into the project. The values below are the ones that ``python -m atoll.layout.template``
 printed at commit 59c26e0, and the gate strip and the places of the N diffusion, which came later,
 as it prints now.
 
@@ -16,7 +16,7 @@ as it prints now.
    :width: 40%
 
    ``atoll_inv_1`` as generated: Activ green, GatPoly red, Metal1 blue, NWell dashed brown and pSD
-   dotted red. Made with ``python -m atoll.picture atoll_inv_1``.
+   dotted red. Made with ``python -m atoll.layout.picture atoll_inv_1``.
 
 Values
 ------
@@ -142,7 +142,7 @@ first values of ``defaultareacap`` and ``defaultperimeter`` in Magic's extractio
 compares two layouts of one cell. Against the gap, the poly is shorter, but the N contacts sit on
 the tracks that wires would cross on, so a busy cell may need more metal there.
 
-``python -m atoll.build --jobs 8`` at commit 4f7f2f6 printed these choices, in fF of estimate:
+``python -m atoll.layout.build --jobs 8`` at commit 4f7f2f6 printed these choices, in fF of estimate:
 
 .. list-table::
    :header-rows: 1

@@ -6,7 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from atoll import kit, template
+from atoll import kit
+from atoll.layout import template
 
 KIT = "ihp-sg13g2"
 

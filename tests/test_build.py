@@ -5,7 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from atoll import build
+from atoll.layout import build
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -15,7 +15,7 @@ def test_same_schematic_gives_byte_identical_gds_under_two_hash_seeds(tmp_path):
     for seed in ("1", "2"):
         out = tmp_path / f"seed{seed}"
         environment = dict(os.environ, PYTHONHASHSEED=seed)
-        command = [sys.executable, "-m", "atoll.build", "atoll_inv_1", "atoll_buf_1", "--jobs", "1",
+        command = [sys.executable, "-m", "atoll.layout.build", "atoll_inv_1", "atoll_buf_1", "--jobs", "1",
                    "--gds-dir", str(out), "--lef", str(out / "atoll.lef")]
         runs.append((out, subprocess.Popen(command, cwd=ROOT, env=environment,
                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)))

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from atoll import netlist, place, route, template
+from atoll import netlist
+from atoll.layout import place, route, template
 
 CASE = Path(__file__).resolve().parent / "cases" / "c2_gated.spice"
 NETS = ["A", "AN", "B", "BN", "Q", "VDD", "VSS", "X", "XN", "kn", "kp"]

@@ -8,8 +8,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from atoll import characterise, datasheet, liberty
-from atoll.characterise import Arc, CharacteriseError
+from atoll.timing import characterise, datasheet, liberty
+from atoll.timing.characterise import Arc, CharacteriseError
 
 ROOT = Path(__file__).resolve().parents[1]
 VDD = 3.3

@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from atoll import crosscheck
-from atoll.crosscheck import CrosscheckError, compare
+from atoll.studies import crosscheck
+from atoll.studies.crosscheck import CrosscheckError, compare
 
 # Second values, and bench figures that match them exactly
 DELAYS = {"up_b": 0.5976e-9, "down_a": 0.6232e-9, "up_a": 0.4924e-9, "down_b": 0.7286e-9}

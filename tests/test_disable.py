@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from atoll import characterise, disable
-from atoll.disable import DisableError
+from atoll.timing import characterise, disable
+from atoll.timing.disable import DisableError
 
 CASES = Path(__file__).parent / "cases" / "disable"
 CORNER = {"name": "tt", "process": "tt", "vdd": 3.3, "temp": 25, "res": "typ", "cap": "typ", "hbt": "typ"}

@@ -3,8 +3,8 @@
 import klayout.db as db
 import pytest
 
-from atoll import draw
-from atoll.draw import box
+from atoll.layout import draw
+from atoll.layout.draw import box
 
 AREA = 0.09
 SPACE = 0.18

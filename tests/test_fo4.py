@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from atoll import characterise
+from atoll.timing import characterise
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches/fo4.py"

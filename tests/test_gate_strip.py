@@ -4,7 +4,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from atoll import generate, kit
+from atoll import kit
+from atoll.layout import generate
 
 ROOT = Path(__file__).resolve().parents[1]
 

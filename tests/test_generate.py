@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from atoll import draw, generate, route
+from atoll.layout import draw, generate, route
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
 

@@ -6,8 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from atoll import kit, template
-from atoll.template import snap_up
+from atoll import kit
+from atoll.layout import template
+from atoll.layout.template import snap_up
 
 KIT = "ihp-sg13g2"
 

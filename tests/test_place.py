@@ -2,7 +2,8 @@
 
 from pathlib import Path
 
-from atoll import netlist, place
+from atoll import netlist
+from atoll.layout import place
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"

@@ -4,8 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from atoll import netlist, place, route
-from atoll.template import snap
+from atoll import netlist
+from atoll.layout import place, route
+from atoll.layout.template import snap
 
 ROOT = Path(__file__).resolve().parents[1]
 NETS = {

@@ -31,7 +31,7 @@ def simulate(netlist, *options, verilog=None, work=None, environment=None):
 def models(tmp_path_factory):
     """Verilog models written from the test Liberty, whose numbers are made up."""
     out = tmp_path_factory.mktemp("models") / "atoll.v"
-    run = subprocess.run([sys.executable, "-m", "atoll.verilog", "--lib", str(LIB), "--out", str(out)], cwd=ROOT,
+    run = subprocess.run([sys.executable, "-m", "atoll.timing.verilog", "--lib", str(LIB), "--out", str(out)], cwd=ROOT,
                          capture_output=True, text=True, timeout=60)
     assert run.returncode == 0, run.stdout + run.stderr
     return out
@@ -91,7 +91,7 @@ def test_block_passes_and_reports_its_progress(run, block):
 
 def test_block_passes_with_models_from_the_typical_liberty(run, block, tmp_path):
     verilog = tmp_path / "typical.v"
-    done = subprocess.run([sys.executable, "-m", "atoll.verilog", "--lib", str(ROOT / "lib/atoll_tt_3p30V_25C.lib"),
+    done = subprocess.run([sys.executable, "-m", "atoll.timing.verilog", "--lib", str(ROOT / "lib/atoll_tt_3p30V_25C.lib"),
                            "--out", str(verilog)], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stdout + done.stderr
     code, result, _ = run(block, verilog=verilog)

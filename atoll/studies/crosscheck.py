@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/atoll.toml"
 CELL = "atoll_c2_1"
 BENCH = "keeper_gated"

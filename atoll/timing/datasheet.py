@@ -8,7 +8,7 @@ from pathlib import Path
 from .characterise import LIBERTY_CORNERS, LIMITS, CharacteriseError, corner_of
 from .liberty import LIB, file_name
 
-COMMAND = "python -m atoll.datasheet"
+COMMAND = "python -m atoll.timing.datasheet"
 OUT = Path("doc/characterisation_table.rst")
 POINT = (1, 2)
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 from . import characterise
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 CELL = "atoll_tinv_1"
 PORTS = ["A", "EN", "Y", "VDD", "VSS"]
 LIBERTY = ROOT / "lib/atoll_tt_3p30V_25C.lib"

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import kit as kitmodule
+from .. import kit as kitmodule
 
 SCALE = 100
 STYLE = [
@@ -74,7 +74,7 @@ def main(argv=None):
     parser.add_argument("--out", default=None)
     args = parser.parse_args(argv)
     out = Path(args.out or f"doc/{args.cell}.svg")
-    command = f"python -m atoll.picture {args.cell}"
+    command = f"python -m atoll.layout.picture {args.cell}"
     out.write_text(picture(Path(args.gds_dir) / f"{args.cell}.gds", command))
     print(f"wrote {out}", flush=True)
     return 0

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from . import kit as kitmodule
+from .. import kit as kitmodule
 
 GRID = 0.005
 

@@ -7,9 +7,9 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import library
+from .. import library
 
-COMMAND = "python -m atoll.verilog"
+COMMAND = "python -m atoll.timing.verilog"
 SECOND = 1
 SLEW = "input_net_transition"
 LOAD = "total_output_net_capacitance"

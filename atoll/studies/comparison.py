@@ -16,11 +16,11 @@ from pathlib import Path
 
 import numpy as np
 
-from . import characterise
-from .characterise import (OPTIONS, STORAGE, CharacteriseError, c_element_states, corner_of, crossing, kit_root,
+from ..timing import characterise
+from ..timing.characterise import (OPTIONS, STORAGE, CharacteriseError, c_element_states, corner_of, crossing, kit_root,
                            model_lines, netlist_ports, ramp, spiceinit)
 
-COMMAND = "python -m atoll.comparison"
+COMMAND = "python -m atoll.studies.comparison"
 CONFIG = Path("signoff/atoll.toml")
 OUT = Path("doc/comparison_table.rst")
 WORK = Path("build/comparison")

@@ -7,9 +7,10 @@ import time
 from multiprocessing import get_context
 from pathlib import Path
 
-from . import generate, lef, library, template
+from .. import library
+from . import generate, lef, template
 
-COMMAND = "python -m atoll.build"
+COMMAND = "python -m atoll.layout.build"
 
 
 def _one(job):

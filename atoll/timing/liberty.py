@@ -13,7 +13,7 @@ from .characterise import (DELAY_SHARE, LIBERTY_CORNERS, LIMITS, LOADS, OUT, SLE
 
 LEF = Path("lef/atoll.lef")
 LIB = Path("lib")
-COMMAND = "python -m atoll.liberty"
+COMMAND = "python -m atoll.timing.liberty"
 NO_LOGIC = ("atoll_tap_1", "atoll_fill_1", "atoll_fill_2", "atoll_fill_4")
 
 # Function of each cell with logic
@@ -57,7 +57,7 @@ def read_tables(corner, folder=OUT):
     try:
         return json.loads(path.read_text())
     except OSError as error:
-        raise CharacteriseError(f"cannot read {path}: {error.strerror}; run python -m atoll.characterise first") from None
+        raise CharacteriseError(f"cannot read {path}: {error.strerror}; run python -m atoll.timing.characterise first") from None
     except ValueError as error:
         raise CharacteriseError(f"{path} is garbled: {error}") from None
 

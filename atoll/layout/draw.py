@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from .netlist import SUPPLIES
+from ..netlist import SUPPLIES
 from .template import snap, snap_up
 
 DBU = 0.001

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
 
-from .netlist import SUPPLIES
+from ..netlist import SUPPLIES
 from .template import snap
 
 SEED = 1

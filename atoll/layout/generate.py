@@ -6,8 +6,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import draw, lef, library, netlist, place, route
-from .netlist import SUPPLIES
+from .. import library, netlist
+from . import draw, lef, place, route
+from ..netlist import SUPPLIES
 
 WIDEN_TRIES = 3
 

@@ -95,9 +95,9 @@ In the same run the 100 sampled runs of `keeper_gated` took 1.31 s of analysis t
 
 The last line that `signoff` prints is the verdict. Only SIGNOFF PASS means that the library is signed off. SIGNOFF OPEN means that every failure is listed in `signoff/pending`, and `make check` then exits with status 0. SIGNOFF FAIL and SIGNOFF ERROR make `make check` fail. The logs and `report.json` of the last run are in `build/signoff/atoll/`. Its `routed` check runs the kit's DRC and LVS on the test block's GDS and checks that the block holds every row cell as it is now drawn.
 
-The keeper bench `benches/keeper_gated.sp` runs on the extracted `atoll_c2_1` at all five corners and over 100 mismatch samples at tt. After a signoff run, `make mismatch` writes the fractions of samples written and held, the 3-sigma margins and every sample that missed into `doc/mismatch.rst`. The test `tests/test_crosscheck.py` compares the bench's `write_ns` and `hold_trip` at tt with a second simulation of the same netlist (`python -m atoll.crosscheck`).
+The keeper bench `benches/keeper_gated.sp` runs on the extracted `atoll_c2_1` at all five corners and over 100 mismatch samples at tt. After a signoff run, `make mismatch` writes the fractions of samples written and held, the 3-sigma margins and every sample that missed into `doc/mismatch.rst`. The test `tests/test_crosscheck.py` compares the bench's `write_ns` and `hold_trip` at tt with a second simulation of the same netlist (`python -m atoll.studies.crosscheck`).
 
-The fanout-of-4 bench `benches/fo4.py` measures the extracted `atoll_inv_1` with and without its wiring capacitors at every corner, for the row `inv_fo4_wiring`. `python -m atoll.comparison` measures ATOLL's cells and the kit's nearest cells on the same benches and writes the table of `doc/comparison.rst`.
+The fanout-of-4 bench `benches/fo4.py` measures the extracted `atoll_inv_1` with and without its wiring capacitors at every corner, for the row `inv_fo4_wiring`. `python -m atoll.studies.comparison` measures ATOLL's cells and the kit's nearest cells on the same benches and writes the table of `doc/comparison.rst`.
 
 `signoff/atoll.toml` tells signoff where the views of each cell are. It includes `signoff/atoll.limits.toml`, which holds the kind, the kit, the corners, the cell list and the bench limits. That file is a locked copy of the project's specification and must not be edited, because signoff's `lock` check compares it byte for byte with the specification.
 
@@ -109,7 +109,10 @@ Every open item is a row of `signoff/pending`, with a key and a reason of a few 
 
 | Path | Holds |
 |---|---|
-| `atoll/` | the Python package: kit, template, netlist, place, route, draw, lef, generate, build, picture, characterise, liberty, verilog, the datasheet table (datasheet), the comparison with the kit's cells (comparison), the mismatch report (mismatch) and the second simulations of the keeper bench (crosscheck) and of the disable arcs (disable); effort comes with later work |
+| `atoll/` | what every stage reads: kit (rule values and layers from the kit's own files), netlist (schematic reader), library (the cell table) |
+| `atoll/layout/` | the layout generator: template, place, route, draw, lef, generate, build, picture |
+| `atoll/timing/` | characterisation and the timing views: characterise, liberty, verilog, the datasheet table (datasheet) and the second simulation of the disable arcs (disable) |
+| `atoll/studies/` | the comparison with the kit's cells (comparison), the mismatch report (mismatch) and the second simulation of the keeper bench (crosscheck); the logical-effort study comes with later work |
 | `cells/` | the schematics, written directly in SPICE |
 | `lef/`, `lib/`, `verilog/` | committed views |
 | `benches/` | signoff benches, and the hold and trip method that the C-element benches include (`hold_trip.inc`) |

@@ -111,7 +111,7 @@ Every open item is a row of `signoff/pending`, with a key and a reason of a few 
 |---|---|
 | `atoll/` | what every stage reads: kit (rule values and layers from the kit's own files), netlist (schematic reader), library (the cell table) |
 | `atoll/layout/` | the layout generator: template, place, route, draw, lef, generate, build, picture |
-| `atoll/timing/` | characterisation and the timing views: characterise, liberty, verilog, the datasheet table (datasheet) and the second simulation of the disable arcs (disable) |
+| `atoll/timing/` | characterisation and the timing views: characterise, liberty, verilog, the datasheet table (datasheet), the second simulation of the disable arcs (disable) and the whole-path check against ngspice (path) |
 | `atoll/studies/` | the comparison with the kit's cells (comparison), the mismatch report (mismatch) and the second simulation of the keeper bench (crosscheck); the logical-effort study comes with later work |
 | `cells/` | the schematics, written directly in SPICE |
 | `lef/`, `lib/`, `verilog/` | committed views |

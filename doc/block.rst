@@ -116,7 +116,10 @@ cells and taps fill beyond the placement density, stops the run before placement
      -
      - ``atoll_fill_4``, ``atoll_fill_2`` and ``atoll_fill_1`` in every gap.
 
-The script writes ``build/block/atoll_block.odb`` and ``atoll_block.def``. ``flow/merge.py`` then
+The script writes ``build/block/atoll_block.odb``, ``atoll_block.def`` and the routed netlist
+``atoll_block_routed.v``. The netlist holds every tap and filler, and the script fails unless it has
+as many instances of each as the placed block. ``tests/test_block.py`` compiles it with
+``verilog/atoll.v`` in Icarus, where the tap and fill cells are empty modules. ``flow/merge.py`` then
 writes ``build/block/atoll_block.gds`` from the DEF and the cells' GDS with KLayout's LEF/DEF
 reader. Every layer comes from the kit's layer table. The merge fails when the DEF names a cell with
 no GDS, when a LEF is missing, when a cell is empty or unresolved, and on any warning of the reader,

@@ -44,6 +44,7 @@ if {![file readable $settings]} {
     fail "cannot read the settings $settings"
 }
 source $settings
+source "$root/flow/netlist.tcl"
 set rules [json::json2dict [read [open "$kit/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"]]]
 set latchup [expr {min([dict get $rules drc_rules LU_a], [dict get $rules drc_rules LU_b])}]
 
@@ -169,6 +170,10 @@ step "fill" {
 step "write" {
     write_db "$out/atoll_block.odb"
     write_def "$out/atoll_block.def"
+    write_verilog "$out/atoll_block_routed.v"
+    if {[catch {check_routed_netlist "$out/atoll_block_routed.v"} message]} {
+        fail $message
+    }
 }
 
 puts [format "==== block: done in %.1f s" [expr {([clock milliseconds] - $run_start) / 1000.0}]]

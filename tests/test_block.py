@@ -80,3 +80,77 @@ def test_missing_settings_file_stops_the_run(tmp_path):
     assert run.returncode != 0
     assert f"cannot read the settings {tmp_path / 'none.tcl'}" in run.stdout + run.stderr
     assert "==== block: read" not in run.stdout
+
+
+# Routed netlist in Icarus
+def test_routed_netlist_with_fillers_and_taps_compiles_in_icarus(tmp_path):
+    netlist = ROOT / "build/block/atoll_block_routed.v"
+    models = ROOT / "verilog/atoll.v"
+    assert shutil.which("iverilog"), "iverilog is not on PATH"
+    assert netlist.is_file(), f"no {netlist}: run make block first"
+    assert models.is_file(), f"no {models}"
+    counts = {}
+    for cell, _ in instances(netlist.read_text()):
+        counts[cell] = counts.get(cell, 0) + 1
+    print("routed netlist instances:", dict(sorted(counts.items())))
+    assert set(ROW_CELLS) | {"atoll_tap_1", "atoll_fill_1", "atoll_fill_2", "atoll_fill_4"} <= set(counts)
+
+    command = ["iverilog", "-g2012", "-gspecify", "-s", "atoll_block", "-o", str(tmp_path / "block.vvp"),
+               str(models), str(netlist)]
+    run = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    output = (run.stdout + run.stderr).strip()
+    print(f"iverilog exit {run.returncode}", *output.splitlines()[:5], *output.splitlines()[-6:], sep="\n")
+    assert run.returncode == 0 and not output, output[-3000:]
+
+
+# Routed netlist check of the block script
+def check_netlist(tmp_path, netlist):
+    script = tmp_path / "check.tcl"
+    script.write_text("\n".join([
+        f'read_db "{ROOT / "build/block/atoll_block.odb"}"',
+        f'source "{ROOT / "flow/netlist.tcl"}"',
+        f'if {{[catch {{check_routed_netlist "{netlist}"}} message]}} {{',
+        '    puts "netlist: error: $message"',
+        "    exit 1",
+        "}",
+        'puts "netlist: agrees"',
+        "",
+    ]))
+    run = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(script)], capture_output=True,
+                         text=True, timeout=120)
+    print(run.stdout[-1500:], run.stderr[-1500:])
+    return run.returncode, run.stdout
+
+
+def routed_copy(tmp_path, change):
+    netlist = ROOT / "build/block/atoll_block_routed.v"
+    assert netlist.is_file(), f"no {netlist}: run make block first"
+    lines = netlist.read_text().splitlines(keepends=True)
+    at = next(number for number, line in enumerate(lines) if line.lstrip().startswith("atoll_fill_1 "))
+    lines = change(lines, at)
+    path = tmp_path / "routed.v"
+    path.write_text("".join(lines))
+    return path
+
+
+def test_routed_netlist_check_passes_the_built_netlist(tmp_path):
+    assert shutil.which("openroad"), "openroad is not on PATH"
+    code, out = check_netlist(tmp_path, routed_copy(tmp_path, lambda lines, at: lines))
+    assert code == 0 and "netlist: agrees" in out
+    assert re.search(r"^block: routed netlist holds \d+ instances of atoll_fill_1$", out, re.M)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda lines, at: lines[:at] + lines[at + 1:], r"has (\d+) instances of atoll_fill_1, the block (\d+)"),
+    (lambda lines, at: lines[:at + 1] + lines[at:], r"has (\d+) instances of atoll_fill_1, the block (\d+)"),
+], ids=["one filler fewer", "one filler more"])
+def test_routed_netlist_check_fails_a_filler_count_either_way(tmp_path, change, message):
+    code, out = check_netlist(tmp_path, routed_copy(tmp_path, change))
+    found = re.search(message, out)
+    assert code != 0 and found, out
+    assert abs(int(found.group(1)) - int(found.group(2))) == 1
+
+
+def test_routed_netlist_check_fails_a_missing_netlist(tmp_path):
+    code, out = check_netlist(tmp_path, tmp_path / "none.v")
+    assert code != 0 and f"netlist: error: cannot read the netlist {tmp_path / 'none.v'}" in out

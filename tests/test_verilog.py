@@ -15,6 +15,7 @@ from atoll import library
 ROOT = Path(__file__).resolve().parents[1]
 LIB = ROOT / "tests/cases/verilog/atoll_test.lib"
 LOGIC = ["atoll_inv_1", "atoll_buf_1", "atoll_tinv_1", "atoll_c2_1", "atoll_c2r_1", "atoll_tiehi_1", "atoll_tielo_1"]
+PHYSICAL = ["atoll_tap_1", "atoll_fill_1", "atoll_fill_2", "atoll_fill_4"]
 SETTLE = 5000
 
 # Entries [1][1] of the test Liberty's cell_rise and cell_fall tables, the largest where `when` differs
@@ -284,16 +285,17 @@ def test_empty_and_binary_liberty_fail(tmp_path):
 
 
 # Modules and ports
-def test_modules_are_the_logic_cells_with_the_schematics_ports(models):
+def test_modules_are_the_logic_cells_with_the_schematics_ports_and_empty_physical_cells(models):
     text = models.read_text()
     modules = re.findall(r"^module (\w+) \(([^)]*)\);", text, re.M)
-    assert [name for name, _ in modules] == LOGIC
+    assert [name for name, _ in modules] == LOGIC + PHYSICAL
     for name, ports in modules:
+        if name in PHYSICAL:
+            assert ports == "", name
+            assert re.search(rf"^module {name} \(\);\nendmodule$", text, re.M), name
+            continue
         subckt = re.search(rf"^\.subckt {name} (.*)$", (ROOT / f"cells/{name}.spice").read_text(), re.M)[1].split()
         assert ports.split(", ") == [port for port in subckt if port not in ("VDD", "VSS")], name
-    for entry in library.CELLS:
-        if entry.kind != "logic":
-            assert f"module {entry.name} " not in text
 
 
 def test_models_compile_without_warnings(models, tmp_path):

@@ -143,3 +143,27 @@ module atoll_tielo_1 (LO);
   assign LO = 1'b0;
 endmodule
 `endcelldefine
+
+// atoll_tap_1: substrate and NWell ties, no logic
+`celldefine
+module atoll_tap_1 ();
+endmodule
+`endcelldefine
+
+// atoll_fill_1: filler, no logic
+`celldefine
+module atoll_fill_1 ();
+endmodule
+`endcelldefine
+
+// atoll_fill_2: filler, no logic
+`celldefine
+module atoll_fill_2 ();
+endmodule
+`endcelldefine
+
+// atoll_fill_4: filler, no logic
+`celldefine
+module atoll_fill_4 ();
+endmodule
+`endcelldefine

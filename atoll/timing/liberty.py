@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import library
 from .characterise import (DELAY_SHARE, LIBERTY_CORNERS, LIMITS, LOADS, OUT, SLEW_HIGH, SLEW_LOW, SLEWS,
                            CharacteriseError, cells, corner_of)
 
@@ -30,6 +31,71 @@ STATETABLES = {
     "atoll_c2_1": ('"A B", "IQ"', "L L : - : L, H H : - : H, L H : - : N, H L : - : N"),
     "atoll_c2r_1": ('"A B RESET_B", "IQ"', "- - L : - : L, L L H : - : L, H H H : - : H, L H H : - : N, H L H : - : N"),
 }
+
+
+# Leakage that ngspice resolves
+# The tie cells, which have no path from VDD to VSS, print -1.8e-5 to 2.8e-5 pW, and the sign
+# changes between corners and with ngspice's tolerances. The least real leakage is the inverter's
+# 0.014 pW at ff. A figure within 1e-3 pW of zero is written as 0.
+LEAKAGE_RESOLUTION = 1e-15
+
+# Output slew allowed at any load
+# The written load is rounded down to 0.1 fF, so that the slew there stays within the limit.
+MAX_TRANSITION = SLEWS[-1]
+LOAD_STEP = 1e-16
+
+
+def footprint(name):
+    """The cell's name without library prefix and drive, as the kit's cell_footprint."""
+    found = re.fullmatch(r"atoll_(\w+?)_\d+", name)
+    if not found:
+        raise CharacteriseError(f"cell name {name} has no drive suffix, so it has no footprint")
+    return found.group(1)
+
+
+def resolved_leakage(watts, where):
+    """A leakage in watts, 0 where it is within the simulator's resolution."""
+    if watts < -LEAKAGE_RESOLUTION:
+        raise CharacteriseError(f"{where}: leakage {watts / 1e-12:.6g} pW is negative beyond the "
+                                f"{LEAKAGE_RESOLUTION / 1e-12:g} pW that ngspice resolves")
+    return 0.0 if abs(watts) <= LEAKAGE_RESOLUTION else watts
+
+
+def load_reaching(slews, loads, limit):
+    """The load at which one row of output slews reaches limit, linear between and past the points."""
+    # Interpolate linearly, as OpenSTA reads a table, so that its slew at the load found is the limit.
+    # Past the last load the slew grows almost linearly with the load, so the last two points extend.
+    if slews[0] > limit:
+        return 0.0
+    for k in range(1, len(loads)):
+        if slews[k] > limit:
+            return loads[k - 1] + (loads[k] - loads[k - 1]) * (limit - slews[k - 1]) / (slews[k] - slews[k - 1])
+    rising = slews[-1] - slews[-2]
+    if rising <= 0:
+        return float("inf")
+    return loads[-1] + (loads[-1] - loads[-2]) * (limit - slews[-1]) / rising
+
+
+def max_capacitance(name, runs, arcs):
+    """(load of the rule, load written) of one output in farads, the worst over its driving arcs."""
+    rule = float("inf")
+    for arc in arcs:
+        # Leave out the disable arcs: their transition is the fall of the current of a driver
+        # letting go, which no load limit can bound
+        if arc.kind == "three_state_disable":
+            continue
+        if arc.name not in runs or not runs[arc.name].get("slew"):
+            raise CharacteriseError(f"{name}: arc {arc.name} has no slew table")
+        row = np.array(runs[arc.name]["slew"][-1], dtype=float)
+        if row.shape != (len(LOADS),) or not np.isfinite(row).all():
+            raise CharacteriseError(f"{name}: arc {arc.name}: slew row at {SLEWS[-1] * 1e9:g} ns is not "
+                                    f"{len(LOADS)} finite numbers")
+        rule = min(rule, load_reaching(row, LOADS, MAX_TRANSITION))
+    if rule < LOADS[0]:
+        raise CharacteriseError(f"{name}: the output slew at input slew {SLEWS[-1] * 1e9:g} ns passes "
+                                f"{MAX_TRANSITION * 1e9:g} ns below the least load, {LOADS[0] * 1e12:g} pF")
+    written = min(rule, LOADS[-1])
+    return rule, np.floor(written / LOAD_STEP + 1e-9) * LOAD_STEP
 
 
 def file_name(corner):
@@ -127,6 +193,15 @@ def header(corner):
     ]
 
 
+def physical_marks(name):
+    """Attributes that keep synthesis and sizing off a cell without logic, as the kit marks its fillers."""
+    # Mark a tap as no filler: a tool that removes or swaps fillers must keep its well and substrate ties
+    marks = ["  dont_touch : true;", "  dont_use : true;"]
+    if library.entry(name).kind == "fill":
+        marks.append("  is_filler_cell : true;")
+    return marks
+
+
 def condition(levels, stored, output):
     words = [("" if level else "!") + pin for pin, level in levels.items()]
     if stored is not None:
@@ -136,9 +211,9 @@ def condition(levels, stored, output):
 
 def cell_group(name, area, found, vdd):
     spec = cells().get(name)
-    lines = [f"cell ({name}) {{", f"  area : {area:.4f};"]
+    lines = [f"cell ({name}) {{", f"  area : {area:.4f};", f'  cell_footprint : "{footprint(name)}";']
     if name in NO_LOGIC:
-        lines += ["  dont_touch : true;", "  dont_use : true;"]
+        lines += physical_marks(name)
     lines += ["  pg_pin (VDD) {", "    voltage_name : VDD;", "    pg_type : primary_power;", "  }",
               "  pg_pin (VSS) {", "    voltage_name : VSS;", "    pg_type : primary_ground;", "  }"]
     if name in NO_LOGIC:
@@ -151,7 +226,8 @@ def cell_group(name, area, found, vdd):
     # Leakage of every state
     if "static" not in runs:
         raise CharacteriseError(f"{name}: the leakage run is missing")
-    states = runs["static"]["leakage"]
+    states = [(levels, stored, resolved_leakage(watts, f"{name} in state {condition(levels, stored, output)}"))
+              for levels, stored, watts in runs["static"]["leakage"]]
     lines.append(f"  cell_leakage_power : {np.mean([watts for *_, watts in states]) / 1e-12:.6g};")
     for levels, stored, watts in states:
         lines += ["  leakage_power () {", f'    when : "{condition(levels, stored, output)}";',
@@ -183,9 +259,10 @@ def cell_group(name, area, found, vdd):
 
     # Output, its arcs and their energy
     lines += [f"  pin ({output}) {{", "    direction : output;", "    related_power_pin : VDD;", "    related_ground_pin : VSS;",
-              f'    function : "{FUNCTIONS[name][output]}";']
+              f'    {"state_function" if name in STATETABLES else "function"} : "{FUNCTIONS[name][output]}";']
     if spec.arcs:
-        lines.append(f"    max_capacitance : {LOADS[-1] * 1e12:g};")
+        _, most = max_capacitance(name, runs, spec.arcs)
+        lines.append(f"    max_capacitance : {most * 1e12:.6g};")
     if "output_capacitance" in runs["static"]:
         rise, fall = runs["static"]["output_capacitance"][output]
         lines += ['    three_state : "!EN";', f"    capacitance : {(rise + fall) / 2 / 1e-12:.6g};",

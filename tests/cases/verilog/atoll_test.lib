@@ -301,7 +301,7 @@ library (atoll_test_3p30V_25C) {
     }
     pin (Q) {
       direction : output;
-      function : "IQ";
+      state_function : "IQ";
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       timing () {
@@ -427,7 +427,7 @@ library (atoll_test_3p30V_25C) {
     }
     pin (Q) {
       direction : output;
-      function : "IQ";
+      state_function : "IQ";
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       timing () {

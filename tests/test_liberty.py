@@ -176,6 +176,12 @@ def test_disable_transition_takes_no_part():
     assert liberty.max_capacitance("atoll_tinv_1", runs, spec.arcs)[1] == pytest.approx(0.1e-12)
 
 
+def test_constraint_arcs_have_no_slew_and_take_no_part():
+    spec, runs = fake_runs({})
+    arcs = spec.arcs + [characterise.Arc("Y", "EN", "fall", [], kind="min_pulse_width")]
+    assert liberty.max_capacitance("atoll_tinv_1", runs, arcs)[1] == pytest.approx(0.1e-12)
+
+
 @pytest.mark.parametrize("first, passes", [(2.499, True), (2.501, False)])
 def test_slew_at_the_least_load_just_either_side_of_the_limit(first, passes):
     spec, runs = fake_runs({("combinational", "fall"): [first, 2.6, 2.7, 2.8, 2.9]})

@@ -43,6 +43,7 @@ LEAKAGE_RESOLUTION = 1e-15
 # The written load is rounded down to 0.1 fF, so that the slew there stays within the limit.
 MAX_TRANSITION = SLEWS[-1]
 LOAD_STEP = 1e-16
+CONSTRAINTS = ("min_pulse_width", "minimum_period", "setup", "hold", "recovery", "removal", "skew", "nochange")
 
 
 def footprint(name):
@@ -80,9 +81,9 @@ def max_capacitance(name, runs, arcs):
     """(load of the rule, load written) of one output in farads, the worst over its driving arcs."""
     rule = float("inf")
     for arc in arcs:
-        # Leave out the disable arcs: their transition is the fall of the current of a driver
-        # letting go, which no load limit can bound
-        if arc.kind == "three_state_disable":
+        # Leave out constraints, which have no output slew, and disable arcs, whose transition is the
+        # fall of the current of a driver letting go, which no load limit can bound
+        if arc.kind == "three_state_disable" or arc.kind.startswith(CONSTRAINTS):
             continue
         if arc.name not in runs or not runs[arc.name].get("slew"):
             raise CharacteriseError(f"{name}: arc {arc.name} has no slew table")

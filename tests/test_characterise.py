@@ -39,11 +39,98 @@ def test_an_output_that_stops_short_of_its_rail_fails():
         characterise.measure(arc, VDD, 0.2e-9, 1e-15, edge_data(arc, 0.2e-9, 1e-15, stuck))
 
 
-def test_a_released_output_that_never_moves_fails():
-    arc = Arc("Y", "EN", "rise", [{"A": 1, "EN": 1}, {"A": 1, "EN": 0}], kind="three_state_disable")
-    data = edge_data(arc, 0.2e-9, 1e-15, lambda time, at: np.zeros_like(time))
-    with pytest.raises(CharacteriseError, match="never moved a tenth"):
+# Disable arcs: the current that the cell drives into Y, held at half the supply
+def disable_arc(edge):
+    a = 1 if edge == "rise" else 0
+    return Arc("Y", "EN", edge, [{"A": a, "EN": 1}, {"A": a, "EN": 0}], kind="three_state_disable", sense="negative_unate")
+
+
+def disable_data(edge, slew, share, source=None):
+    """Waves of one disable point: EN falls at its time; the current is share(time, at) of 200 uA, sunk on a rise."""
+    arc = disable_arc(edge)
+    _, at = characterise.timeline(arc, slew)
+    time = np.linspace(0, at + 5e-9, 40001)
+    related = np.clip(0.5 - (time - at) / characterise.ramp(slew), 0, 1) * VDD
+    current = share(time, at) * 200e-6 * (-1 if edge == "rise" else 1)
+    supply = np.zeros_like(time)
+    return arc, np.array([time, related, current, supply, supply if source is None else source(time, at)])
+
+
+def straight_fall(time, at):
+    """Nine tenths 0.2 ns after EN's midpoint, a tenth 1 ns after it."""
+    return np.clip(1 - (time - at - 0.1e-9) / 1e-9, 0, 1)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_a_clean_disable_gives_its_delay_and_fall_time(edge):
+    arc, data = disable_data(edge, 0.2e-9, straight_fall)
+    found = characterise.measure(arc, VDD, 0.2e-9, 1e-15, data)
+    assert found["delay"] == pytest.approx(1.0e-9, abs=1e-12)
+    assert found["slew"] == pytest.approx(0.8e-9, abs=1e-12)
+    assert found["energy"] is None
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_a_disable_current_that_never_falls_to_a_tenth_fails_and_is_not_zero(edge):
+    arc, data = disable_data(edge, 0.2e-9, lambda time, at: np.where(time < at, 1.0, 0.11))
+    with pytest.raises(CharacteriseError, match="never fell to 10% of its enabled value"):
         characterise.measure(arc, VDD, 0.2e-9, 1e-15, data)
+
+
+def test_a_disable_current_that_rises_back_and_stays_fails():
+    arc, data = disable_data("fall", 0.2e-9, lambda time, at: np.where(time < at + 2e-9, straight_fall(time, at), 0.5))
+    with pytest.raises(CharacteriseError, match="rose over 10% of its enabled value again and stayed there"):
+        characterise.measure(arc, VDD, 0.2e-9, 1e-15, data)
+
+
+@pytest.mark.parametrize("edge, wanted", [("rise", "sink"), ("fall", "source")])
+def test_a_disable_current_of_the_other_edge_fails(edge, wanted):
+    arc, data = disable_data(edge, 0.2e-9, straight_fall)
+    data[2] = -data[2]
+    with pytest.raises(CharacteriseError, match=f"where it must {wanted} current"):
+        characterise.measure(arc, VDD, 0.2e-9, 1e-15, data)
+
+
+@pytest.mark.parametrize("bump", [0.14, 0.09])
+def test_a_disable_current_that_crosses_a_tenth_again_takes_its_last_fall(bump):
+    # Down to 0.07 at 0.65 ns, then a step to the bump that decays by 1/e in 0.1 ns
+    def share(time, at):
+        early = np.clip(1 - (time - at) / 0.7e-9, 0, 1)
+        late = bump * np.exp(-(time - at - 0.65e-9) / 0.1e-9)
+        return np.where(time < at + 0.65e-9, early, late)
+    arc, data = disable_data("fall", 0.2e-9, share)
+    found = characterise.measure(arc, VDD, 0.2e-9, 1e-15, data)
+    first = 0.63e-9
+    last = 0.65e-9 + 0.1e-9 * np.log(bump / 0.1)
+    assert found["delay"] == pytest.approx(last if bump > 0.1 else first, abs=1e-12)
+    assert found["slew"] == pytest.approx(found["delay"] - 0.07e-9, abs=1e-12)
+
+
+def test_a_disable_point_keeps_the_charge_that_en_drew():
+    # EN's source takes 10 uA for 1 ns: a charge of 10 fC out of the circuit
+    source = lambda time, at: np.where((time > at - 0.2e-9) & (time < at + 0.8e-9), 10e-6, 0.0)
+    arc, data = disable_data("rise", 0.2e-9, straight_fall, source)
+    found = characterise.measure(arc, VDD, 0.2e-9, 1e-15, data)
+    assert found["input_charge"] == pytest.approx(-10e-15, rel=1e-3)
+
+
+def test_a_disable_deck_holds_y_and_runs_each_slew_once():
+    corner = characterise.corner_of("tt")
+    cell = characterise.cells()["atoll_tinv_1"]
+    arc = next(arc for arc in cell.arcs if arc.kind == "three_state_disable" and arc.edge == "fall")
+    points = [(slew, load) for slew in characterise.SLEWS for load in characterise.LOADS]
+    text = characterise.deck(cell, ["A", "EN", "Y", "VDD", "VSS"], arc, corner, Path("cell.spice"), points)
+    assert "\nvhold y 0 1.65\n" in text
+    assert "cload" not in text and "rpull" not in text and "spull" not in text
+    assert text.count("\ntran ") == len(characterise.SLEWS)
+    assert [int(number) for number in re.findall(r"^wrdata point(\d+)\.txt v\(en\) i\(vhold\) i\(vvdd\) i\(ven\)$", text, re.M)] == list(range(25))
+    assert "alter @va[pwl] = [ 0 0 " in text
+
+
+def test_disable_arcs_are_negative_unate_and_enable_arcs_positive():
+    senses = {(arc.kind, arc.edge): arc.sense for arc in characterise.cells()["atoll_tinv_1"].arcs if arc.related == "EN"}
+    assert senses == {("three_state_enable", "rise"): "positive_unate", ("three_state_enable", "fall"): "positive_unate",
+                      ("three_state_disable", "rise"): "negative_unate", ("three_state_disable", "fall"): "negative_unate"}
 
 
 def test_a_clean_edge_gives_its_delay_and_slew():

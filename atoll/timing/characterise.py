@@ -38,6 +38,12 @@ SETTLE_PER_FARAD = 0.2e-9 / 1e-15
 PULL_OHMS = 100e3
 OPTIONS = "klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-12"
 
+# Disable arcs: Y held at half the supply, the cell's current into Y followed to a tenth
+HOLD_SHARE = 0.5
+CURRENT_HIGH, CURRENT_LOW = 0.9, 0.1
+DISABLE_SETTLE = 3e-9
+DISABLE_STEP = 5e-12
+
 
 class CharacteriseError(Exception):
     pass
@@ -126,8 +132,8 @@ def cells():
             Arc("Y", "A", "fall", [vector(A=0, EN=1), vector(A=1, EN=1)], when="EN", sense="negative_unate"),
             Arc("Y", "EN", "rise", [vector(A=0, EN=0), vector(A=0, EN=1)], kind="three_state_enable"),
             Arc("Y", "EN", "fall", [vector(A=1, EN=0), vector(A=1, EN=1)], kind="three_state_enable"),
-            Arc("Y", "EN", "rise", [vector(A=1, EN=1), vector(A=1, EN=0)], kind="three_state_disable"),
-            Arc("Y", "EN", "fall", [vector(A=0, EN=1), vector(A=0, EN=0)], kind="three_state_disable"),
+            Arc("Y", "EN", "rise", [vector(A=1, EN=1), vector(A=1, EN=0)], kind="three_state_disable", sense="negative_unate"),
+            Arc("Y", "EN", "fall", [vector(A=0, EN=1), vector(A=0, EN=0)], kind="three_state_disable", sense="negative_unate"),
         ], [({"A": a, "EN": en}, None) for a in (0, 1) for en in (0, 1)]),
         Cell("atoll_c2_1", ["A", "B"], ["Q"], c_element_arcs(False), c_element_states(False), STORAGE),
         Cell("atoll_c2r_1", ["A", "B", "RESET_B"], ["Q"], c_element_arcs(True), c_element_states(True), STORAGE),
@@ -240,6 +246,8 @@ def timeline(arc, slew):
 
 def deck(cell, ports, arc, corner, netlist, points):
     """One ngspice deck that sweeps every (slew, load) point of one arc."""
+    if arc.kind == "three_state_disable":
+        return disable_deck(cell, ports, arc, corner, netlist, points)
     vdd = corner["vdd"]
     nodes = {port: port.lower() for port in ports}
     lines = [f"* {cell.name} {arc.name} at {corner['name']}", *model_lines(corner), f".include {Path(netlist).resolve()}",
@@ -250,9 +258,6 @@ def deck(cell, ports, arc, corner, netlist, points):
         rail = "vss" if arc.edge == "rise" else "vdd"
         lines += [f"spull {arc.output.lower()} {rail} pull 0 switch", "vpull pull 0 pwl(0 0 1 0)",
                   f".model switch sw vt=0.5 vh=0.1 ron={PULL_OHMS} roff=1e15"]
-    if arc.kind == "three_state_disable":
-        # Pull the driven output towards the other rail throughout, so that it moves once released
-        lines.append(f"rpull {arc.output.lower()} {'vdd' if arc.edge == 'rise' else 'vss'} {PULL_OHMS}")
     start = arc.path[0]
     for pin in cell.inputs:
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 {start[pin] * vdd} 1 {start[pin] * vdd})")
@@ -272,6 +277,37 @@ def deck(cell, ports, arc, corner, netlist, points):
         lines.append(f"alter cload = {load:.6g}")
         window = stop - (at - ramp(slew))
         lines += [f"tran {window / 1000:.4g} {stop:.9g} 0 {window / 200:.4g}", f"wrdata point{number}.txt {probes}", "destroy all"]
+    return "\n".join(lines + ["quit", ".endc", ".end", ""])
+
+
+def disable_deck(cell, ports, arc, corner, netlist, points):
+    """One ngspice deck of a disable arc, with Y held at half the supply by an ideal source."""
+    vdd = corner["vdd"]
+    nodes = {port: port.lower() for port in ports}
+    output = arc.output.lower()
+    lines = [f"* {cell.name} {arc.name} at {corner['name']}", *model_lines(corner), f".include {Path(netlist).resolve()}",
+             f"xdut {' '.join(nodes[port] for port in ports)} {cell.name}",
+             f"vvdd vdd 0 {vdd}", "vvss vss 0 0", f"vhold {output} 0 {HOLD_SHARE * vdd:.6g}"]
+    start = arc.path[0]
+    for pin in cell.inputs:
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 {start[pin] * vdd} 1 {start[pin] * vdd})")
+    lines += [f".option {OPTIONS}", ".control", "set wr_singlescale"]
+
+    # The current into the source is the current that the cell drives into Y
+    probes = " ".join([f"v({arc.related.lower()})", "i(vhold)", "i(vvdd)", f"i(v{arc.related.lower()})"])
+
+    # Run each slew once: the source holds Y, so the load does not change the current
+    slews = sorted({slew for slew, _ in points})
+    for slew in slews:
+        events, at = timeline(arc, slew)
+        stop = at + ramp(slew) / 2 + DISABLE_SETTLE
+        for pin in cell.inputs:
+            shape = pwl_points(start[pin], vdd, events[pin])
+            shape.append((stop + 1e-9, shape[-1][1]))
+            lines.append(f"alter @v{pin.lower()}[pwl] = [ {' '.join(f'{t:.9g} {v:.6g}' for t, v in shape)} ]")
+        lines.append(f"tran {DISABLE_STEP:g} {stop:.9g} 0 {DISABLE_STEP:g}")
+        lines += [f"wrdata point{number}.txt {probes}" for number, (other, _) in enumerate(points) if other == slew]
+        lines.append("destroy all")
     return "\n".join(lines + ["quit", ".endc", ".end", ""])
 
 
@@ -301,22 +337,7 @@ def measure(arc, vdd, slew, load, data):
     rising = arc.edge == "rise"
     begin = at - ramp(slew) / 2
     if arc.kind == "three_state_disable":
-        # The released output is taken as gone once it moves a tenth of the swing from where the
-        # driver held it against the pull
-        start_level = output[np.searchsorted(time, begin)]
-        level = start_level + (0.1 if rising else -0.1) * vdd
-        moved = crossing(time, output, level, rising, begin)
-        if moved is None:
-            raise CharacteriseError(f"{arc.name}: the output never moved a tenth of the swing after the disable edge")
-        # Its transition spans 20 to 80 % of the way from there to the pull's rail
-        target = vdd if rising else 0.0
-        low, high = (crossing(time, output, start_level + share * (target - start_level), rising, begin)
-                     for share in (SLEW_LOW, SLEW_HIGH))
-        slew_out = None if low is None or high is None else abs(high - low)
-        if slew_out is None:
-            raise CharacteriseError(f"{arc.name}: the pulled output never crossed 20 % and 80 % of its way to the rail")
-        moving = charge(time, source, begin - QUICK, time[-1])
-        return {"delay": moved - at, "slew": slew_out, "energy": None, "input_charge": moving}
+        return measure_disable(arc, slew, data)
 
     middle = crossing(time, output, DELAY_SHARE * vdd, rising, begin)
     low = crossing(time, output, SLEW_LOW * vdd, rising, begin)
@@ -331,6 +352,50 @@ def measure(arc, vdd, slew, load, data):
     energy = drawn - (load * vdd * vdd if rising else 0.0)
     moving = charge(time, source, begin - QUICK, time[-1])
     return {"delay": middle - at, "slew": abs(high - low), "energy": energy, "input_charge": moving}
+
+
+def crossings(time, values, level, after):
+    """Every crossing of a level after a time, as (time, rising)."""
+    over = values - level
+    above = over >= 0
+    found = np.flatnonzero((above[:-1] != above[1:]) & (time[1:] > after))
+    return [(float(time[k] + (time[k + 1] - time[k]) * over[k] / (over[k] - over[k + 1])), bool(above[k + 1]))
+            for k in found]
+
+
+def measure_disable(arc, slew, data):
+    """Delay and fall time of the current that the cell drives into Y once EN falls, and EN's charge."""
+    time, related, current, supply, source = data
+    _, at = timeline(arc, slew)
+    begin = at - ramp(slew) / 2
+    where = f"{arc.name} at slew {slew * 1e9:g} ns"
+
+    # Take the current before the EN edge as the enabled value
+    # A cell that pulled Y low sinks current and one that pulled Y high sources it, so the sign
+    # tells a swapped edge.
+    enabled = float(np.interp(begin, time, current))
+    if (enabled < 0) != (arc.edge == "rise") or enabled == 0:
+        side = "sink" if arc.edge == "rise" else "source"
+        raise CharacteriseError(f"{where}: the enabled cell drives {enabled * 1e6:.4g} uA into Y, "
+                                f"where it must {side} current")
+    share = current / enabled
+
+    # Find the current's last fall through a tenth, and its last fall through nine tenths before that
+    # Where the crossing falls near the end of EN's ramp, the coupling current through the EN to Y
+    # capacitance stops with the ramp and lifts the current back over a tenth for a few ps; the
+    # delay runs to the fall after which the current stays below.
+    low = crossings(time, share, CURRENT_LOW, begin)
+    if not low:
+        raise CharacteriseError(f"{where}: the current into Y never fell to {CURRENT_LOW:.0%} of its enabled value")
+    if low[-1][1]:
+        raise CharacteriseError(f"{where}: the current into Y rose over {CURRENT_LOW:.0%} of its enabled value "
+                                f"again and stayed there")
+    gone = low[-1][0]
+    high = [moment for moment, rising in crossings(time, share, CURRENT_HIGH, begin) if not rising and moment < gone]
+    if not high:
+        raise CharacteriseError(f"{where}: the current into Y never fell through {CURRENT_HIGH:.0%} of its enabled value")
+    moving = charge(time, source, begin - QUICK, time[-1])
+    return {"delay": gone - at, "slew": gone - high[-1], "energy": None, "input_charge": moving}
 
 
 def read_columns(path, count):

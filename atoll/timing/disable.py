@@ -1,4 +1,4 @@
-"""Second simulation of the tri-state disable delay"""
+"""Second simulation of the tri-state disable arcs"""
 
 import argparse
 import math
@@ -27,31 +27,33 @@ TIME_UNITS = {"1ns": 1e-9, "1ps": 1e-12}
 LOAD_UNITS = {"pf": 1e-12, "ff": 1e-15}
 AXES = ("input_net_transition", "total_output_net_capacitance")
 
-# Disable definition
-PULL_OHMS = 100e3
-MOVED = 0.1
+# Disable definition: Y held at half the supply, the current into Y from nine tenths to a tenth
+HOLD_SHARE = 0.5
+HIGH, LOW = 0.9, 0.1
 SLEW_SPAN = 0.8 - 0.2
 START = 1e-9
-SETTLE = 6e-9
+SETTLE = 3e-9
 STEP = 1e-12
 
-# Edges: the rail A is tied to and the rail the pull leads Y to
+# Edges: the rail A is tied to, and the sense in which the current runs towards zero
+# A cell that drove Y low sinks current from the holding source (a negative current), so that
+# current rises towards zero; one that drove Y high sources it, and its current falls.
 EDGES = {
-    "rise": {"a": "vdd", "pull": "vdd", "meaning": "Y leaves 0, pulled up"},
-    "fall": {"a": "vss", "pull": "vss", "meaning": "Y leaves 1, pulled down"},
+    "rise": {"a": "vdd", "towards_zero": "rise", "sign": -1},
+    "fall": {"a": "vss", "towards_zero": "fall", "sign": 1},
 }
 
 # Figures compared, in their order
 MEANINGS = {
-    "rise": "Y leaves 0, pulled up",
-    "fall": "Y leaves 1, pulled down",
-    "rise_transition": "its 20-80 % time",
-    "fall_transition": "its 80-20 % time",
+    "rise": "Y low to Z, delay",
+    "fall": "Y high to Z, delay",
+    "rise_transition": "Y low to Z, 90-10 %",
+    "fall_transition": "Y high to Z, 90-10 %",
 }
 
 # Agreement limits
 SHARE = 0.02
-FLOOR = 10e-12
+FLOOR = 2e-12
 
 
 class DisableError(Exception):
@@ -95,7 +97,7 @@ def numbers(text, what):
 
 
 def table_entry(library, timing, name):
-    """Slew, load and delay at POINT of one delay table, in the Liberty's units."""
+    """Slew, load and value at POINT of one table, in the Liberty's units."""
     where = f"table {name} of {CELL} pin Y three_state_disable"
     found = re.search(rf"\b{name}\s*\(\s*(\w+)\s*\)\s*\{{", timing)
     if not found:
@@ -123,7 +125,7 @@ def table_entry(library, timing, name):
 
 
 def read_liberty(path, corner):
-    """Slew, load, Y's capacitance and both disable delays at POINT, in seconds and farads."""
+    """Slew, load and both disable delays and transitions at POINT, in seconds and farads."""
     try:
         library = re.sub(r"/\*.*?\*/", "", Path(path).read_text(), flags=re.S)
     except OSError as error:
@@ -160,9 +162,7 @@ def read_liberty(path, corner):
         other_slew, other_load, entries[key] = table_entry(library, found[0], name)
         if (other_slew, other_load) != (slew, load):
             raise DisableError(f"{name} and cell_rise of {CELL} pin Y disable have different axes")
-    capacitance = numbers(attribute(pin, "capacitance", f"pin Y of {CELL}"), "capacitance")[0]
-    return {"slew": slew * seconds, "load": load * farads, "capacitance": capacitance * farads,
-            **{key: value * seconds for key, value in entries.items()}}
+    return {"slew": slew * seconds, "load": load * farads, **{key: value * seconds for key, value in entries.items()}}
 
 
 # Read the corner, kit and netlist
@@ -188,14 +188,14 @@ def check_netlist(path):
 # Write the deck
 
 def deck(netlist, corner, slew, load):
-    """Both disable edges on two copies of the cell, with EN falling once."""
+    """Both disable edges on two copies of the cell, each with Y held by its own source, and EN falling once."""
     vdd, ramp = corner["vdd"], slew / SLEW_SPAN
     try:
         models = characterise.model_lines(corner)
     except characterise.CharacteriseError as error:
         raise DisableError(str(error)) from None
     lines = [
-        f"* {CELL} disable delays at {CORNER}, slew {slew * 1e9:g} ns, load {load * 1e15:g} fF",
+        f"* {CELL} disable arcs at {CORNER}, slew {slew * 1e9:g} ns, load {load * 1e15:g} fF",
         *models,
         f".include {Path(netlist).resolve()}",
         f"vvdd vdd 0 {vdd}",
@@ -203,29 +203,27 @@ def deck(netlist, corner, slew, load):
         f"ven en 0 pwl(0 {vdd} {START:.6g} {vdd} {START + ramp:.9g} 0)",
     ]
 
-    # Add one cell, load and pull for each edge
+    # Add one cell, load and holding source for each edge
     for edge, setting in EDGES.items():
         lines += [
             f"x{edge} {setting['a']} en y{edge} vdd vss {CELL}",
             f"c{edge} y{edge} 0 {load:.6g}",
-            f"r{edge} y{edge} {setting['pull']} {PULL_OHMS:g}",
+            f"vhold{edge} y{edge} 0 {HOLD_SHARE * vdd:.6g}",
         ]
 
-    # Measure from EN at half supply
-    # The target level rests on the held level, which only a control block can carry into a measure.
+    # Measure from EN at half supply to the last crossing of each share
+    # The shares rest on the enabled current, which only a control block can carry into a measure.
     lines += [".control", f"tran {STEP:g} {START + ramp + SETTLE:.9g} 0 {STEP:g}"]
     for edge, setting in EDGES.items():
-        sign = "+" if setting["pull"] == "vdd" else "-"
+        sense = setting["towards_zero"]
         lines += [
-            f"meas tran {edge}_held find v(y{edge}) at={START:.6g}",
-            f"let {edge}_target = {edge}_held {sign} {MOVED * vdd:.6g}",
+            f"meas tran {edge}_enabled find i(vhold{edge}) at={START:.6g}",
+            f"let {edge}_high = {HIGH:g} * {edge}_enabled",
+            f"let {edge}_low = {LOW:g} * {edge}_enabled",
             f"meas tran {edge}_delay trig v(en) val={vdd / 2:.6g} fall=1 "
-            f"targ v(y{edge}) val=$&{edge}_target {edge}=1 td={START:.6g}",
-            f"let {edge}_rail = {vdd if setting['pull'] == 'vdd' else 0:g}",
-            f"let {edge}_low = {edge}_held + 0.2 * ({edge}_rail - {edge}_held)",
-            f"let {edge}_high = {edge}_held + 0.8 * ({edge}_rail - {edge}_held)",
-            f"meas tran {edge}_transition trig v(y{edge}) val=$&{edge}_low {edge}=1 td={START:.6g} "
-            f"targ v(y{edge}) val=$&{edge}_high {edge}=1 td={START:.6g}",
+            f"targ i(vhold{edge}) val=$&{edge}_low {sense}=last",
+            f"meas tran {edge}_transition trig i(vhold{edge}) val=$&{edge}_high {sense}=last "
+            f"targ i(vhold{edge}) val=$&{edge}_low {sense}=last",
         ]
     return "\n".join(lines + [".endc", ".end", ""])
 
@@ -257,8 +255,8 @@ def run_ngspice(folder, text):
     return log
 
 
-def read_measures(log, vdd):
-    """Delays and held levels of both edges from ngspice's log, each printed exactly once."""
+def read_measures(log):
+    """Delays, transitions and enabled currents of both edges from ngspice's log, each printed exactly once."""
     failed = re.findall(r"^\s*\.?meas\S*\s+\S+\s+(\S+).*\bfailed!", log, re.M | re.I)
     errors = [line.strip() for line in re.findall(r"^\s*error\b.*$", log, re.M | re.I)]
     if failed:
@@ -267,24 +265,25 @@ def read_measures(log, vdd):
         raise DisableError(f"ngspice reported: {errors[0]}")
     values = {}
     for edge in EDGES:
-        for name in (f"{edge}_held", f"{edge}_delay", f"{edge}_transition"):
+        for name in (f"{edge}_enabled", f"{edge}_delay", f"{edge}_transition"):
             found = re.findall(rf"^[ \t]*{name}[ \t]*=[ \t]*(\S*)", log, re.M)
             if len(found) != 1:
                 raise DisableError(f"ngspice printed {name} {len(found)} times, not once")
             values[name] = numbers(found[0], f"ngspice's {name} = {found[0]}")[0]
 
-        # Refuse a Y that the driver does not hold on its own side
-        held = values[f"{edge}_held"]
-        if (held > vdd / 2) == (EDGES[edge]["pull"] == "vdd"):
-            raise DisableError(f"Y of the {edge} edge is held at {held:.4g} V before EN falls, "
-                               f"on the wrong side of half the supply")
+        # Refuse a cell that does not drive Y the way its edge starts
+        enabled = values[f"{edge}_enabled"]
+        if enabled * EDGES[edge]["sign"] <= 0:
+            wanted = "sink" if EDGES[edge]["sign"] < 0 else "source"
+            raise DisableError(f"the enabled cell of the {edge} edge drives {enabled * 1e6:.4g} uA into Y, "
+                               f"where it must {wanted} current")
     figures = {edge: values[f"{edge}_delay"] for edge in EDGES} | {f"{edge}_transition": values[f"{edge}_transition"] for edge in EDGES}
-    return figures, {edge: values[f"{edge}_held"] for edge in EDGES}
+    return figures, {edge: values[f"{edge}_enabled"] for edge in EDGES}
 
 
 def simulate(netlist, corner, slew, load, work=WORK):
     log = run_ngspice(work, deck(netlist, corner, slew, load))
-    return read_measures(log, corner["vdd"])
+    return read_measures(log)
 
 
 # Compare the table with the simulation
@@ -294,28 +293,35 @@ def limit(second):
 
 
 def compare(table, second):
-    """Rows of (edge, table s, second s, limit s, agrees)."""
+    """Rows of (figure, table s, second s, limit s, agrees)."""
     rows = []
-    for edge in [key for key in MEANINGS if key in second]:
-        difference = table[edge] - second[edge]
-        allowed = limit(second[edge])
-        rows.append((edge, table[edge], second[edge], allowed, math.isfinite(difference) and abs(difference) <= allowed))
+    for figure in [key for key in MEANINGS if key in second]:
+        difference = table[figure] - second[figure]
+        allowed = limit(second[figure])
+        rows.append((figure, table[figure], second[figure], allowed, math.isfinite(difference) and abs(difference) <= allowed))
     return rows
 
 
+def disagreeing(rows):
+    """Figures that disagree, in the order of the rows."""
+    return [figure for figure, *_, agrees in rows if not agrees]
+
+
 def report(rows):
-    lines = [f"{'figure':<16}{'meaning':<24}{'table ns':>10}{'second ns':>11}{'difference':>12}{'limit':>8}  verdict"]
-    for edge, table, second, allowed, agrees in rows:
-        lines.append(f"{edge:<16}{MEANINGS[edge]:<24}{table * 1e9:>10.5f}{second * 1e9:>11.5f}"
+    lines = [f"{'figure':<17}{'meaning':<22}{'table ns':>10}{'second ns':>11}{'difference':>12}{'limit':>8}  verdict"]
+    for figure, table, second, allowed, agrees in rows:
+        lines.append(f"{figure:<17}{MEANINGS[figure]:<22}{table * 1e9:>10.5f}{second * 1e9:>11.5f}"
                      f"{(table - second) * 1e9:>+12.5f}{allowed * 1e9:>8.4f}  {'agrees' if agrees else 'DISAGREES'}")
-    table_split = (rows[0][1] - rows[1][1]) * 1e9
-    second_split = (rows[0][2] - rows[1][2]) * 1e9
-    lines.append(f"rise minus fall: table {table_split:+.5f} ns, second {second_split:+.5f} ns")
+    values = {figure: (table, second) for figure, table, second, *_ in rows}
+    for kind, rise, fall in (("delay", "rise", "fall"), ("transition", "rise_transition", "fall_transition")):
+        if rise in values and fall in values:
+            lines.append(f"{kind} rise minus fall: table {(values[rise][0] - values[fall][0]) * 1e9:+.5f} ns, "
+                         f"second {(values[rise][1] - values[fall][1]) * 1e9:+.5f} ns")
     return "\n".join(lines)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=f"Check the disable delays of {CELL} in the Liberty "
+    parser = argparse.ArgumentParser(description=f"Check the disable delays and transitions of {CELL} in the Liberty "
                                                  "with a second simulation of the extracted netlist.")
     parser.add_argument("--lib", type=Path, default=LIBERTY)
     parser.add_argument("--netlist", type=Path, default=NETLIST)
@@ -327,18 +333,19 @@ def main(argv=None):
         check_netlist(args.netlist)
         print(f"{CELL} three_state_disable EN to Y at slew {table['slew'] * 1e9:g} ns, load {table['load'] * 1e12:g} pF, "
               f"{CORNER} {corner['vdd']} V {corner['temp']} C", flush=True)
-        print(f"simulating {args.netlist} in {args.work}", flush=True)
-        second, held = simulate(args.netlist, corner, table["slew"], table["load"], args.work)
+        print(f"simulating {args.netlist} in {args.work}, Y held at {HOLD_SHARE * corner['vdd']:g} V", flush=True)
+        second, enabled = simulate(args.netlist, corner, table["slew"], table["load"], args.work)
     except DisableError as error:
         print(f"disable check cannot run: {error}", flush=True)
         return 2
     rows = compare(table, second)
-    print(f"Y held against the pull at {held['rise']:.4f} V (rise) and {held['fall']:.4f} V (fall)", flush=True)
+    print(f"current into Y before EN falls: {enabled['rise'] * 1e6:.2f} uA (rise, Y was low), "
+          f"{enabled['fall'] * 1e6:.2f} uA (fall, Y was high)", flush=True)
     print(report(rows), flush=True)
-    failed = [edge for edge, *_, agrees in rows if not agrees]
+    failed = disagreeing(rows)
     if failed:
-        print(f"disable check FAILED: {' and '.join(failed)} {'disagrees' if len(failed) == 1 else 'disagree'}",
-              flush=True)
+        names = failed[0] if len(failed) == 1 else f"{', '.join(failed[:-1])} and {failed[-1]}"
+        print(f"disable check FAILED: {names} {'disagrees' if len(failed) == 1 else 'disagree'}", flush=True)
         return 1
     print("disable check passed: both delays and both transitions agree", flush=True)
     return 0

@@ -127,6 +127,39 @@ def test_a_disable_deck_holds_y_and_runs_each_slew_once():
     assert "alter @va[pwl] = [ 0 0 " in text
 
 
+ONCE_MISS = ("at tt the current of the fall disable (Y was high) crosses 10 % three times at 0.2 ns: it falls through "
+             "at 162.5 ps, EN's ramp ends at 166.7 ps and with it the coupling current through the EN to Y capacitance, "
+             "which lifts the current back over 10 % until 172.2 ps; the characteriser takes the last fall")
+
+
+@pytest.mark.parametrize("corner, edge", [
+    ("tt", "rise"), pytest.param("tt", "fall", marks=pytest.mark.xfail(strict=True, reason=ONCE_MISS)),
+    ("ss", "rise"), ("ss", "fall"), ("ff", "rise"), ("ff", "fall")])
+def test_the_disable_current_crosses_a_tenth_once_at_every_table_slew(tmp_path, corner, edge):
+    netlist = ROOT / "build/extracted/atoll_tinv_1.spice"
+    assert netlist.is_file(), "run make characterise first"
+    cell = characterise.cells()["atoll_tinv_1"]
+    arc = next(arc for arc in cell.arcs if arc.kind == "three_state_disable" and arc.edge == edge)
+    points = [(slew, characterise.LOADS[0]) for slew in characterise.SLEWS]
+    folder = tmp_path / "run"
+    characterise.fresh_folder(folder)
+    ports = characterise.netlist_ports(netlist, cell.name)
+    (folder / "arc.sp").write_text(characterise.deck(cell, ports, arc, characterise.corner_of(corner), netlist, points))
+    characterise.ngspice(folder, "arc.sp", f"{arc.name} at {corner}")
+
+    # Count the crossings of a tenth of the enabled current after EN starts to fall
+    counts = {}
+    for number, (slew, _) in enumerate(points):
+        time, _, current, _, _ = characterise.read_point(folder / f"point{number}.txt")
+        _, at = characterise.timeline(arc, slew)
+        begin = at - characterise.ramp(slew) / 2
+        share = current / np.interp(begin, time, current)
+        found = characterise.crossings(time, share, characterise.CURRENT_LOW, begin)
+        counts[slew * 1e9] = len(found)
+        print(f"{corner} {edge} at {slew * 1e9:g} ns: crossings at {[round((moment - at) * 1e12, 1) for moment, _ in found]} ps")
+    assert counts == dict.fromkeys(counts, 1)
+
+
 def test_disable_arcs_are_negative_unate_and_enable_arcs_positive():
     senses = {(arc.kind, arc.edge): arc.sense for arc in characterise.cells()["atoll_tinv_1"].arcs if arc.related == "EN"}
     assert senses == {("three_state_enable", "rise"): "positive_unate", ("three_state_enable", "fall"): "positive_unate",

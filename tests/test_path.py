@@ -339,12 +339,6 @@ def test_first_stage_agrees_with_its_table_in_opensta_and_ngspice(result):
 
 
 @pytest.mark.xdist_group("path")
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "listed miss: on the committed tt Liberty OpenSTA times the path at 1.766 ns rise and 1.701 ns fall, ngspice "
-    "at 1.581 and 1.430 ns (+11.7 % and +19.0 %). OpenSTA gives atoll_tinv_1's Y the 1.23 ns slew of its "
-    "three_state_disable transition table (the characteriser's 100 kOhm pull) although EN is held at 1 by case "
-    "analysis, which slows atoll_c2_1 by 0.14 and 0.25 ns; Y's own 2.4 fF capacitance, counted in its load again, "
-    "adds 0.035 and 0.019 ns"))
 def test_whole_path_within_five_percent(result):
     code, work, out = result
     verdicts = {edge: verdict for edge, *_, verdict in FIGURE.findall(out)}

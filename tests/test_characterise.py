@@ -105,6 +105,8 @@ def fake_tinv(enable_charges):
         charges = [[charge] * 5 for _ in range(5)]
         runs[arc.name] = {"delay": grid, "slew": grid, "energy": None if "disable" in arc.kind else grid, "input_charge": charges}
     runs["static"] = {"leakage": [[levels, None, 1e-12] for levels, _ in spec.states], "output_capacitance": {"Y": [2e-15, 2e-15]}}
+    for arc in characterise.passive_arcs()["atoll_tinv_1"]:
+        runs[arc.name] = {"energy": [1e-14] * 5, "input_charge": [1e-15] * 5}
     return {"atoll_tinv_1": runs}
 
 

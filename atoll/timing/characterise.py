@@ -30,6 +30,12 @@ LOADS = (1e-15, 5e-15, 15e-15, 40e-15, 100e-15)
 DELAY_SHARE = 0.5
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 
+# Input edges that leave the output still: the largest move allowed, as a share of the supply, and
+# the output's load. A floating output keeps its level only on a load well above its own: on the
+# last table load the tri-state inverter's Y moves at most 0.075 V on an EN edge, on the first 0.75 V.
+STILL_SHARE = 0.1
+PASSIVE_LOAD = LOADS[-1]
+
 # Drive and settle
 QUICK = 0.05e-9
 STEP = 5e-9
@@ -135,6 +141,49 @@ def cells():
         Cell("atoll_tielo_1", [], ["LO"], [], [({}, None)]),
     ]
     return {cell.name: cell for cell in table}
+
+
+# Input edges that leave the output still
+# Each side state holds the output where the moving input can't change it. A C-element's Q is
+# stored by both inputs at the side input's level; RESET_B moves with Q cleared and the inputs
+# unequal; the tri-state inverter's A moves with EN low and Y floating at the level it was last
+# driven to, and EN moves with Y at the level that A drives.
+def c_element_passive(reset):
+    extra = {"RESET_B": 1} if reset else {}
+    when = " & RESET_B" if reset else ""
+    arcs = []
+    for moving, other in (("A", "B"), ("B", "A")):
+        for side in (1, 0):
+            held = vector(**{moving: side, other: side}, **extra)
+            away = vector(**{moving: 1 - side, other: side}, **extra)
+            leaving, returning = ("fall", "rise") if side else ("rise", "fall")
+            condition = f"{'' if side else '!'}{other}{when}"
+            arcs.append(Arc("Q", moving, leaving, [held, away], when=condition, kind="passive"))
+            arcs.append(Arc("Q", moving, returning, [held, away, held], when=condition, kind="passive"))
+    if reset:
+        for a, b in ((1, 0), (0, 1)):
+            cleared, released = vector(A=a, B=b, RESET_B=0), vector(A=a, B=b, RESET_B=1)
+            condition = f"{'' if a else '!'}A & {'' if b else '!'}B"
+            arcs.append(Arc("Q", "RESET_B", "rise", [cleared, released], when=condition, kind="passive"))
+            arcs.append(Arc("Q", "RESET_B", "fall", [cleared, released, cleared], when=condition, kind="passive"))
+    return arcs
+
+
+def tinv_passive():
+    arcs = []
+    for level in (0, 1):
+        driven, disabled = vector(A=level, EN=1), vector(A=level, EN=0)
+        arcs.append(Arc("Y", "A", "fall" if level else "rise", [driven, disabled, vector(A=1 - level, EN=0)],
+                        when="!EN", kind="passive"))
+        condition = "A" if level else "!A"
+        arcs.append(Arc("Y", "EN", "fall", [driven, disabled], when=condition, kind="passive"))
+        arcs.append(Arc("Y", "EN", "rise", [driven, disabled, driven], when=condition, kind="passive"))
+    return arcs
+
+
+def passive_arcs():
+    """Input edges that leave the output still, by cell; every edge of the inverter and buffer moves Y."""
+    return {"atoll_tinv_1": tinv_passive(), "atoll_c2_1": c_element_passive(False), "atoll_c2r_1": c_element_passive(True)}
 
 
 # Corners and kit files
@@ -333,6 +382,27 @@ def measure(arc, vdd, slew, load, data):
     return {"delay": middle - at, "slew": abs(high - low), "energy": energy, "input_charge": moving}
 
 
+def measure_passive(arc, vdd, slew, data):
+    """Energy and the moving input's charge of one edge that must leave the output still."""
+    time, related, output, supply, source = data
+    _, at = timeline(arc, slew)
+    begin = at - ramp(slew) / 2
+    if time[-1] < at + ramp(slew) / 2 + SETTLE:
+        raise CharacteriseError(f"{arc.name}: the run stops before the edge at slew {slew * 1e9:g} ns has settled")
+
+    # Check the edge leaves the output where it was
+    start = output[np.searchsorted(time, begin)]
+    moved = float(np.abs(output[time >= begin] - start).max())
+    if moved > STILL_SHARE * vdd:
+        raise CharacteriseError(f"{arc.name}: the output moved {moved:.3g} V at slew {slew * 1e9:g} ns, "
+                                f"more than {STILL_SHARE:g} of the supply")
+
+    # Energy from the supply, less leakage
+    energy = vdd * charge(time, supply, begin - QUICK, time[-1])
+    moving = charge(time, source, begin - QUICK, time[-1])
+    return {"energy": energy, "input_charge": moving}
+
+
 def read_columns(path, count):
     """The columns of a wrdata file: time, then one voltage or current per column."""
     try:
@@ -374,6 +444,24 @@ def run_arc(job):
     result = {key: (np.array(values, dtype=float).reshape(shape).tolist() if None not in values else None)
               for key, values in tables.items()}
     return cell.name, arc.name, corner["name"], result, time.monotonic() - started
+
+
+def run_passive(job):
+    """Simulate one input edge that leaves the output still, at every table slew."""
+    cell, arc, corner, netlist, folder = job
+    started = time.monotonic()
+    folder = Path(folder)
+    fresh_folder(folder)
+    points = [(slew, PASSIVE_LOAD) for slew in SLEWS]
+    ports = netlist_ports(netlist, cell.name)
+    (folder / "arc.sp").write_text(deck(cell, ports, arc, corner, netlist, points))
+    ngspice(folder, "arc.sp", f"{cell.name} {arc.name} at {corner['name']}")
+    tables = {"energy": [], "input_charge": []}
+    for number, (slew, _) in enumerate(points):
+        found = measure_passive(arc, corner["vdd"], slew, read_point(folder / f"point{number}.txt"))
+        for key in tables:
+            tables[key].append(found[key])
+    return cell.name, arc.name, corner["name"], tables, time.monotonic() - started
 
 
 # Leakage and the three-state output's capacitance
@@ -448,7 +536,9 @@ def ngspice(folder, deck_name, what):
 
 
 def run(job):
-    return run_static(job) if len(job) == 4 else run_arc(job)
+    if len(job) == 4:
+        return run_static(job)
+    return run_passive(job) if job[1].kind == "passive" else run_arc(job)
 
 
 def main(argv=None):
@@ -470,6 +560,8 @@ def main(argv=None):
                 for corner in corners for name in chosen for arc in table[name].arcs]
         jobs += [(table[name], corner, EXTRACTED / f"{name}.spice", args.out / corner["name"] / name / "static")
                  for corner in corners for name in chosen]
+        jobs += [(table[name], arc, corner, EXTRACTED / f"{name}.spice", args.out / corner["name"] / name / arc.name)
+                 for corner in corners for name in chosen for arc in passive_arcs().get(name, [])]
         for name in chosen:
             netlist_ports(EXTRACTED / f"{name}.spice", name)
     except CharacteriseError as error:

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from .characterise import (DELAY_SHARE, LIBERTY_CORNERS, LIMITS, LOADS, OUT, SLEW_HIGH, SLEW_LOW, SLEWS,
-                           CharacteriseError, cells, corner_of)
+                           CharacteriseError, cells, corner_of, passive_arcs)
 
 LEF = Path("lef/atoll.lef")
 LIB = Path("lib")
@@ -123,6 +123,9 @@ def header(corner):
             "  variable_1 : input_transition_time;", "  variable_2 : total_output_net_capacitance;",
             f'  index_1 ("{numbers(SLEWS, 1e-9)}");', f'  index_2 ("{numbers(LOADS, 1e-12)}");',
             "}",
+            "power_lut_template (passive_energy_5) {",
+            "  variable_1 : input_transition_time;", f'  index_1 ("{numbers(SLEWS, 1e-9)}");',
+            "}",
         ]),
     ]
 
@@ -132,6 +135,31 @@ def condition(levels, stored, output):
     if stored is not None:
         words.append(("" if stored else "!") + output)
     return "&".join(words) or "1"
+
+
+def input_power(name, pin, runs):
+    """One internal power group per side state, for the edges of an input that leave the output still."""
+    groups = {}
+    for arc in passive_arcs().get(name, []):
+        if arc.related == pin:
+            groups.setdefault(arc.when, {})[arc.edge] = arc
+    lines = []
+    for when, edges in groups.items():
+        lines += ["internal_power () {", f'  when : "{when}";']
+        for edge in ("rise", "fall"):
+            arc = edges.get(edge)
+            if arc is None or arc.name not in runs:
+                raise CharacteriseError(f"{name}: the {edge} of {pin} when {when} that leaves the output still is missing")
+            try:
+                energy = np.array(runs[arc.name]["energy"], dtype=float)
+            except (KeyError, TypeError, ValueError):
+                energy = None
+            if energy is None or energy.shape != (len(SLEWS),) or not np.isfinite(energy).all():
+                raise CharacteriseError(f"{name}: run {arc.name} holds no energy for each of the {len(SLEWS)} table slews")
+            lines += [f"  {edge}_power (passive_energy_5) {{", f'    index_1 ("{numbers(SLEWS, 1e-9)}");',
+                      f'    values ("{numbers(energy, 1e-12)}");', "  }"]
+        lines.append("}")
+    return lines
 
 
 def cell_group(name, area, found, vdd):
@@ -179,7 +207,8 @@ def cell_group(name, area, found, vdd):
         rise, fall = max(edges["rise"]), max(edges["fall"])
         lines += [f"  pin ({pin}) {{", "    direction : input;", "    related_power_pin : VDD;", "    related_ground_pin : VSS;",
                   f"    capacitance : {(rise + fall) / 2 / 1e-12:.6g};", f"    rise_capacitance : {rise / 1e-12:.6g};",
-                  f"    fall_capacitance : {fall / 1e-12:.6g};", f"    max_transition : {SLEWS[-1] * 1e9:g};", "  }"]
+                  f"    fall_capacitance : {fall / 1e-12:.6g};", f"    max_transition : {SLEWS[-1] * 1e9:g};"]
+        lines += indent(input_power(name, pin, runs), 2) + ["  }"]
 
     # Output, its arcs and their energy
     lines += [f"  pin ({output}) {{", "    direction : output;", "    related_power_pin : VDD;", "    related_ground_pin : VSS;",

@@ -69,6 +69,7 @@ class Cell:
     arcs: list = field(default_factory=list)
     states: list = field(default_factory=list)
     nodesets: dict = field(default_factory=dict)
+    pulses: list = field(default_factory=list)
 
 
 # Storage nodes of the C-elements, as the extracted netlist names them: X follows Q, XN is its inverse
@@ -96,7 +97,7 @@ def c_element_arcs(reset):
         for a, b in ((1, 1), (1, 0), (0, 1)):
             path = [vector(A=1, B=1, RESET_B=1)] + ([vector(A=a, B=b, RESET_B=1)] if (a, b) != (1, 1) else [])
             condition = f"{'' if a else '!'}A & {'' if b else '!'}B"
-            arcs.append(Arc("Q", "RESET_B", "fall", path + [vector(A=a, B=b, RESET_B=0)], when=condition))
+            arcs.append(Arc("Q", "RESET_B", "fall", path + [vector(A=a, B=b, RESET_B=0)], when=condition, kind="clear"))
         arcs.append(Arc("Q", "RESET_B", "rise", [vector(A=1, B=1, RESET_B=0), vector(A=1, B=1, RESET_B=1)], when="A & B"))
     return arcs
 
@@ -111,6 +112,26 @@ def c_element_states(reset):
                     levels = {"A": a, "B": b} | ({"RESET_B": rst} if reset else {})
                     states.append((levels, q))
     return states
+
+
+@dataclass
+class Pulse:
+    """A low pulse on a clearing pin, from a stored 1 in an input state that holds it."""
+
+    pin: str
+    levels: dict
+    output: str = "Q"
+    storage: str = "x"
+
+    @property
+    def name(self):
+        condition = "_".join(("" if level else "not_") + pin for pin, level in self.levels.items() if pin != self.pin)
+        return f"{self.pin}_{self.output}_min_pulse_width_fall_{condition}"
+
+
+def c_element_pulses():
+    # With A and B equal the stack sets Q again after the pulse, so only the holding states clear
+    return [Pulse("RESET_B", vector(A=1, B=0, RESET_B=1)), Pulse("RESET_B", vector(A=0, B=1, RESET_B=1))]
 
 
 def cells():
@@ -130,7 +151,8 @@ def cells():
             Arc("Y", "EN", "fall", [vector(A=0, EN=1), vector(A=0, EN=0)], kind="three_state_disable"),
         ], [({"A": a, "EN": en}, None) for a in (0, 1) for en in (0, 1)]),
         Cell("atoll_c2_1", ["A", "B"], ["Q"], c_element_arcs(False), c_element_states(False), STORAGE),
-        Cell("atoll_c2r_1", ["A", "B", "RESET_B"], ["Q"], c_element_arcs(True), c_element_states(True), STORAGE),
+        Cell("atoll_c2r_1", ["A", "B", "RESET_B"], ["Q"], c_element_arcs(True), c_element_states(True), STORAGE,
+             c_element_pulses()),
         Cell("atoll_tiehi_1", [], ["HI"], [], [({}, None)]),
         Cell("atoll_tielo_1", [], ["LO"], [], [({}, None)]),
     ]
@@ -429,6 +451,105 @@ def run_static(job):
     return cell.name, "static", corner["name"], result, time.monotonic() - started
 
 
+# Pulse width
+# Each width is found by halving the range of widths PULSE_STEPS times, one ngspice run a step,
+# which resolves it to PULSE_RANGE / 2 ** PULSE_STEPS (1 ps).
+PULSE_RANGE = 4.096e-9
+PULSE_STEPS = 12
+PULSE_LEAD = 1e-9
+PULSE_SETTLE = 4e-9
+PULSE_MAX_STEP = 20e-12
+CLEARED = 0.1
+
+
+def pulse_points(vdd, width, slew):
+    """PWL points of a low pulse, its width taken at half swing between straight edges, and the time it is back high."""
+    edge = ramp(slew)
+    if width > edge:
+        points = [(0.0, vdd), (PULSE_LEAD, vdd), (PULSE_LEAD + edge, 0.0), (PULSE_LEAD + width, 0.0),
+                  (PULSE_LEAD + width + edge, vdd)]
+    else:
+        # A pulse no longer than its own edge turns back before it reaches the rail
+        points = [(0.0, vdd), (PULSE_LEAD, vdd), (PULSE_LEAD + (edge + width) / 2, vdd * (1 - width / edge) / 2),
+                  (PULSE_LEAD + width + edge, vdd)]
+    return points, PULSE_LEAD + width + edge
+
+
+def pulse_deck(cell, ports, pulse, corner, netlist, width, slew):
+    """One ngspice deck: the cell holds a 1 with the inputs of the pulse, and its pin goes low once."""
+    vdd = corner["vdd"]
+    points, back = pulse_points(vdd, width, slew)
+    held = " ".join(f"{pin}={level}" for pin, level in pulse.levels.items() if pin != pulse.pin)
+    lines = [f"* {cell.name} {pulse.pin} low for {width * 1e9:.6g} ns at slew {slew * 1e9:g} ns with {held} at {corner['name']}",
+             *model_lines(corner), f".include {Path(netlist).resolve()}",
+             f"xdut {' '.join(port.lower() for port in ports)} {cell.name}",
+             f"vvdd vdd 0 {vdd}", "vvss vss 0 0", f"cload {pulse.output.lower()} 0 {LOADS[0]:g}"]
+    for pin in cell.inputs:
+        if pin == pulse.pin:
+            lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({' '.join(f'{t:.9g} {v:.6g}' for t, v in points)})")
+        else:
+            lines.append(f"v{pin.lower()} {pin.lower()} 0 {pulse.levels[pin] * vdd}")
+
+    # Start from the stored 1
+    lines += [f".nodeset v(xdut.{node})={vdd if share else 0}" for node, share in cell.nodesets.items()]
+    probes = f"v({pulse.pin.lower()}) v({pulse.output.lower()}) v(xdut.{pulse.storage})"
+    lines += [f".option {OPTIONS}", ".control", "set wr_singlescale",
+              f"tran {PULSE_MAX_STEP / 10:.4g} {back + PULSE_SETTLE:.9g} 0 {PULSE_MAX_STEP:.4g}",
+              f"wrdata pulse.txt {probes}", "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pulse_cleared(data, vdd, back, what):
+    """Whether Q and the storage node are within a tenth of the supply of VSS through the second half of the wait."""
+    time, _, output, storage = data
+    before = output[time <= PULSE_LEAD]
+    if not len(before) or before.min() < (1 - CLEARED) * vdd:
+        raise CharacteriseError(f"{what}: Q did not hold its 1 before the pulse")
+    if time[-1] < back + PULSE_SETTLE - 1e-12:
+        raise CharacteriseError(f"{what}: the run stops at {time[-1] * 1e9:.4g} ns, before the end of its wait")
+    late = time >= back + PULSE_SETTLE / 2
+    return bool((output[late] <= CLEARED * vdd).all() and (storage[late] <= CLEARED * vdd).all())
+
+
+def shortest(clears, what):
+    """The shortest width that clears, from halving the range of widths."""
+    low, high, cleared = 0.0, PULSE_RANGE, False
+    for _ in range(PULSE_STEPS):
+        middle = (low + high) / 2
+        if clears(middle):
+            high, cleared = middle, True
+        else:
+            low = middle
+    if not cleared:
+        raise CharacteriseError(f"{what}: no pulse up to {low * 1e9:.6g} ns clears Q")
+    return high
+
+
+def run_pulse(job):
+    """The shortest low pulse that clears Q from one holding state, at every table slew."""
+    cell, pulse, corner, netlist, folder = job
+    started = time.monotonic()
+    folder = Path(folder)
+    fresh_folder(folder)
+    ports = netlist_ports(netlist, cell.name)
+    runs = 0
+
+    def clears(width, slew):
+        nonlocal runs
+        runs += 1
+        what = f"{cell.name} {pulse.name} at {corner['name']}, slew {slew * 1e9:g} ns, width {width * 1e9:.6g} ns"
+        (folder / "pulse.txt").unlink(missing_ok=True)
+        (folder / f"run{runs}.sp").write_text(pulse_deck(cell, ports, pulse, corner, netlist, width, slew))
+        ngspice(folder, f"run{runs}.sp", what)
+        _, back = pulse_points(corner["vdd"], width, slew)
+        return pulse_cleared(read_columns(folder / "pulse.txt", 4), corner["vdd"], back, what)
+
+    widths = [shortest(lambda width: clears(width, slew), f"{cell.name} {pulse.name} at {corner['name']}, slew {slew * 1e9:g} ns")
+              for slew in SLEWS]
+    result = {"slews": list(SLEWS), "width": widths, "resolution": PULSE_RANGE / 2 ** PULSE_STEPS, "runs": runs}
+    return cell.name, pulse.name, corner["name"], result, time.monotonic() - started
+
+
 def fresh_folder(folder):
     """An empty run folder with ngspice's start-up file."""
     if folder.exists():
@@ -448,7 +569,9 @@ def ngspice(folder, deck_name, what):
 
 
 def run(job):
-    return run_static(job) if len(job) == 4 else run_arc(job)
+    if len(job) == 4:
+        return run_static(job)
+    return run_pulse(job) if isinstance(job[1], Pulse) else run_arc(job)
 
 
 def main(argv=None):
@@ -470,6 +593,8 @@ def main(argv=None):
                 for corner in corners for name in chosen for arc in table[name].arcs]
         jobs += [(table[name], corner, EXTRACTED / f"{name}.spice", args.out / corner["name"] / name / "static")
                  for corner in corners for name in chosen]
+        jobs += [(table[name], pulse, corner, EXTRACTED / f"{name}.spice", args.out / corner["name"] / name / pulse.name)
+                 for corner in corners for name in chosen for pulse in table[name].pulses]
         for name in chosen:
             netlist_ports(EXTRACTED / f"{name}.spice", name)
     except CharacteriseError as error:

@@ -170,7 +170,10 @@ def test_committed_typical_liberty_gives_the_largest_second_entries(tmp_path):
     entries = {key: max(values) for key, values in second_entries(lib.read_text()).items()}
     expected = {}
     for (cell, related, kind, edge), value in entries.items():
-        expected.setdefault((cell, related), {})[kind, edge] = value
+        # A clear or preset arc is a logic path of the model, as a combinational one is
+        kind = "combinational" if kind in ("clear", "preset") else kind
+        tables = expected.setdefault((cell, related), {})
+        tables[kind, edge] = max(value, tables.get((kind, edge), value))
     for key, tables in expected.items():
         if "three_state_enable" in {kind for kind, _ in tables}:
             rise, fall = tables["three_state_enable", "rise"], tables["three_state_enable", "fall"]

@@ -123,6 +123,9 @@ def header(corner):
             "  variable_1 : input_transition_time;", "  variable_2 : total_output_net_capacitance;",
             f'  index_1 ("{numbers(SLEWS, 1e-9)}");', f'  index_2 ("{numbers(LOADS, 1e-12)}");',
             "}",
+            "lu_table_template (pulse_width_5) {",
+            "  variable_1 : constrained_pin_transition;", f'  index_1 ("{numbers(SLEWS, 1e-9)}");',
+            "}",
         ]),
     ]
 
@@ -132,6 +135,41 @@ def condition(levels, stored, output):
     if stored is not None:
         words.append(("" if stored else "!") + output)
     return "&".join(words) or "1"
+
+
+def sdf_condition(when):
+    """The SDF condition of a `when` that is a product of pins, in the kit's form: "A == 1'b1 && B == 1'b0"."""
+    terms = []
+    for word in when.split("&"):
+        match = re.fullmatch(r"\s*(!?)\s*([A-Za-z_]\w*)\s*", word)
+        if not match:
+            raise CharacteriseError(f"cannot write an sdf_cond for when '{when}': it is not a product of pins")
+        terms.append(f"{match[2]} == 1'b{0 if match[1] else 1}")
+    return " && ".join(terms)
+
+
+def pulse_group(name, spec, runs, pin):
+    """The min_pulse_width group of a clearing pin: at each slew, the longest of the shortest pulses that clear."""
+    pulses = [pulse for pulse in spec.pulses if pulse.pin == pin]
+    if not pulses:
+        return []
+    widths = []
+    for pulse in pulses:
+        found = runs.get(pulse.name)
+        if found is None:
+            raise CharacteriseError(f"{name}: pulse run {pulse.name} is missing")
+        try:
+            slews, width = (np.array(found.get(key, []), dtype=float) for key in ("slews", "width"))
+        except (TypeError, ValueError):
+            raise CharacteriseError(f"{name}: pulse run {pulse.name} is garbled: {found}") from None
+        if slews.shape != (len(SLEWS),) or not np.allclose(slews, SLEWS, rtol=1e-9, atol=0):
+            raise CharacteriseError(f"{name}: pulse run {pulse.name} was taken at slews {found.get('slews')}, not the table's")
+        if width.shape != (len(SLEWS),) or not np.isfinite(width).all() or (width <= 0).any():
+            raise CharacteriseError(f"{name}: pulse run {pulse.name} holds widths {found.get('width')}, not {len(SLEWS)} positive ones")
+        widths.append(width)
+    return ["timing () {", f'  related_pin : "{pin}";', "  timing_type : min_pulse_width;",
+            "  fall_constraint (pulse_width_5) {", f'    index_1 ("{numbers(SLEWS, 1e-9)}");',
+            f'    values ("{numbers(np.max(widths, axis=0), 1e-9)}");', "  }", "}"]
 
 
 def cell_group(name, area, found, vdd):
@@ -179,7 +217,8 @@ def cell_group(name, area, found, vdd):
         rise, fall = max(edges["rise"]), max(edges["fall"])
         lines += [f"  pin ({pin}) {{", "    direction : input;", "    related_power_pin : VDD;", "    related_ground_pin : VSS;",
                   f"    capacitance : {(rise + fall) / 2 / 1e-12:.6g};", f"    rise_capacitance : {rise / 1e-12:.6g};",
-                  f"    fall_capacitance : {fall / 1e-12:.6g};", f"    max_transition : {SLEWS[-1] * 1e9:g};", "  }"]
+                  f"    fall_capacitance : {fall / 1e-12:.6g};", f"    max_transition : {SLEWS[-1] * 1e9:g};"]
+        lines += indent(pulse_group(name, spec, runs, pin), 2) + ["  }"]
 
     # Output, its arcs and their energy
     lines += [f"  pin ({output}) {{", "    direction : output;", "    related_power_pin : VDD;", "    related_ground_pin : VSS;",
@@ -195,7 +234,7 @@ def cell_group(name, area, found, vdd):
         groups.setdefault((arc.related, arc.when, arc.kind, arc.sense), []).append(arc)
     for (related, when, kind, sense), arcs in groups.items():
         lines += ["    timing () {", f'      related_pin : "{related}";', f"      timing_sense : {sense};", f"      timing_type : {kind};"]
-        lines += [f'      when : "{when}";'] * bool(when)
+        lines += [f'      when : "{when}";', f'      sdf_cond : "{sdf_condition(when)}";'] if when else []
         for arc in arcs:
             tables = runs[arc.name]
             lines += indent(table(f"cell_{arc.edge}", "delay_5x5", tables["delay"], 1e-9), 3)

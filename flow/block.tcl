@@ -64,6 +64,9 @@ set_thread_count $jobs
 step "read" {
     read_lef "$kit/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
     read_lef "$root/lef/atoll.lef"
+
+    # Time RESET_B to Q: OpenSTA leaves clear and preset arcs out unless this is set
+    set sta_preset_clear_arcs_enabled 1
     read_liberty "$root/lib/atoll_tt_3p30V_25C.lib"
     read_verilog "$root/flow/atoll_block.v"
     link_design atoll_block

@@ -158,8 +158,8 @@ def test_a_pulse_is_its_width_at_half_swing_with_edges_of_its_slew(width, slew):
 
 def pulse_data(back, output_end, storage_end=0.0, start=VDD):
     time = np.linspace(0, back + characterise.PULSE_SETTLE, 2001)
-    output = np.where(time < characterise.PULSE_LEAD, start, output_end)
-    storage = np.where(time < characterise.PULSE_LEAD, VDD, storage_end)
+    output = np.where(time <= characterise.PULSE_LEAD, start, output_end)
+    storage = np.where(time <= characterise.PULSE_LEAD, VDD, storage_end)
     return np.array([time, np.full_like(time, VDD), output, storage])
 
 

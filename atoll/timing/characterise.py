@@ -605,12 +605,13 @@ def run_static(job):
 
 
 # Pulse width
-# Each width is found by halving the range of widths PULSE_STEPS times, one ngspice run a step,
-# which resolves it to PULSE_RANGE / 2 ** PULSE_STEPS (1 ps).
+# Each width is found by halving the range of widths PULSE_STEPS times, which resolves it to
+# PULSE_RANGE / 2 ** PULSE_STEPS (1 ps). One ngspice run takes one halving step of every table
+# slew, so that the models are loaded once a step.
 PULSE_RANGE = 4.096e-9
 PULSE_STEPS = 12
-PULSE_LEAD = 1e-9
-PULSE_SETTLE = 4e-9
+PULSE_LEAD = 0.3e-9
+PULSE_SETTLE = 2e-9
 PULSE_MAX_STEP = 20e-12
 CLEARED = 0.1
 
@@ -628,28 +629,31 @@ def pulse_points(vdd, width, slew):
     return points, PULSE_LEAD + width + edge
 
 
-def pulse_deck(cell, ports, pulse, corner, netlist, width, slew):
-    """One ngspice deck: the cell holds a 1 with the inputs of the pulse, and its pin goes low once."""
+def pulse_deck(cell, ports, pulse, corner, netlist, trials):
+    """One ngspice deck: for each (width, slew), the cell holds a 1 with the inputs of the pulse, and its pin goes low once."""
     vdd = corner["vdd"]
-    points, back = pulse_points(vdd, width, slew)
     held = " ".join(f"{pin}={level}" for pin, level in pulse.levels.items() if pin != pulse.pin)
-    lines = [f"* {cell.name} {pulse.pin} low for {width * 1e9:.6g} ns at slew {slew * 1e9:g} ns with {held} at {corner['name']}",
+    lines = [f"* {cell.name} {pulse.pin} low pulses with {held} at {corner['name']}",
              *model_lines(corner), f".include {Path(netlist).resolve()}",
              f"xdut {' '.join(port.lower() for port in ports)} {cell.name}",
              f"vvdd vdd 0 {vdd}", "vvss vss 0 0", f"cload {pulse.output.lower()} 0 {LOADS[0]:g}"]
     for pin in cell.inputs:
         if pin == pulse.pin:
-            lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({' '.join(f'{t:.9g} {v:.6g}' for t, v in points)})")
+            lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 {vdd} 1 {vdd})")
         else:
             lines.append(f"v{pin.lower()} {pin.lower()} 0 {pulse.levels[pin] * vdd}")
 
     # Start from the stored 1
     lines += [f".nodeset v(xdut.{node})={vdd if share else 0}" for node, share in cell.nodesets.items()]
     probes = f"v({pulse.pin.lower()}) v({pulse.output.lower()}) v(xdut.{pulse.storage})"
-    lines += [f".option {OPTIONS}", ".control", "set wr_singlescale",
-              f"tran {PULSE_MAX_STEP / 10:.4g} {back + PULSE_SETTLE:.9g} 0 {PULSE_MAX_STEP:.4g}",
-              f"wrdata pulse.txt {probes}", "quit", ".endc", ".end", ""]
-    return "\n".join(lines)
+    lines += [f".option {OPTIONS}", ".control", "set wr_singlescale"]
+    for number, (width, slew) in enumerate(trials):
+        points, back = pulse_points(vdd, width, slew)
+        lines += [f"* {width * 1e9:.6g} ns at slew {slew * 1e9:g} ns",
+                  f"alter @v{pulse.pin.lower()}[pwl] = [ {' '.join(f'{t:.9g} {v:.6g}' for t, v in points)} ]",
+                  f"tran {PULSE_MAX_STEP / 10:.4g} {back + PULSE_SETTLE:.9g} 0 {PULSE_MAX_STEP:.4g}",
+                  f"wrdata pulse{number}.txt {probes}", "destroy all"]
+    return "\n".join(lines + ["quit", ".endc", ".end", ""])
 
 
 def pulse_cleared(data, vdd, back, what):
@@ -664,18 +668,27 @@ def pulse_cleared(data, vdd, back, what):
     return bool((output[late] <= CLEARED * vdd).all() and (storage[late] <= CLEARED * vdd).all())
 
 
+def shortest_each(clears, count, what):
+    """The shortest width that clears for each of count cases, halving their ranges together.
+
+    clears takes a list of widths, one a case, and returns whether each cleared."""
+    low, high, cleared = [0.0] * count, [PULSE_RANGE] * count, [False] * count
+    for _ in range(PULSE_STEPS):
+        middle = [(a + b) / 2 for a, b in zip(low, high)]
+        for case, done in enumerate(clears(middle)):
+            if done:
+                high[case], cleared[case] = middle[case], True
+            else:
+                low[case] = middle[case]
+    for case in range(count):
+        if not cleared[case]:
+            raise CharacteriseError(f"{what(case)}: no pulse up to {low[case] * 1e9:.6g} ns clears Q")
+    return high
+
+
 def shortest(clears, what):
     """The shortest width that clears, from halving the range of widths."""
-    low, high, cleared = 0.0, PULSE_RANGE, False
-    for _ in range(PULSE_STEPS):
-        middle = (low + high) / 2
-        if clears(middle):
-            high, cleared = middle, True
-        else:
-            low = middle
-    if not cleared:
-        raise CharacteriseError(f"{what}: no pulse up to {low * 1e9:.6g} ns clears Q")
-    return high
+    return shortest_each(lambda widths: [clears(widths[0])], 1, lambda case: what)[0]
 
 
 def run_pulse(job):
@@ -687,18 +700,24 @@ def run_pulse(job):
     ports = netlist_ports(netlist, cell.name)
     runs = 0
 
-    def clears(width, slew):
+    def clears(widths):
         nonlocal runs
         runs += 1
-        what = f"{cell.name} {pulse.name} at {corner['name']}, slew {slew * 1e9:g} ns, width {width * 1e9:.6g} ns"
-        (folder / "pulse.txt").unlink(missing_ok=True)
-        (folder / f"run{runs}.sp").write_text(pulse_deck(cell, ports, pulse, corner, netlist, width, slew))
-        ngspice(folder, f"run{runs}.sp", what)
-        _, back = pulse_points(corner["vdd"], width, slew)
-        return pulse_cleared(read_columns(folder / "pulse.txt", 4), corner["vdd"], back, what)
+        what = f"{cell.name} {pulse.name} at {corner['name']}, step {runs}"
+        for stale in folder.glob("pulse*.txt"):
+            stale.unlink()
+        trials = list(zip(widths, SLEWS))
+        (folder / f"step{runs}.sp").write_text(pulse_deck(cell, ports, pulse, corner, netlist, trials))
+        ngspice(folder, f"step{runs}.sp", what)
+        found = []
+        for number, (width, slew) in enumerate(trials):
+            _, back = pulse_points(corner["vdd"], width, slew)
+            where = f"{what}, slew {slew * 1e9:g} ns, width {width * 1e9:.6g} ns"
+            found.append(pulse_cleared(read_columns(folder / f"pulse{number}.txt", 4), corner["vdd"], back, where))
+        return found
 
-    widths = [shortest(lambda width: clears(width, slew), f"{cell.name} {pulse.name} at {corner['name']}, slew {slew * 1e9:g} ns")
-              for slew in SLEWS]
+    widths = shortest_each(clears, len(SLEWS),
+                           lambda case: f"{cell.name} {pulse.name} at {corner['name']}, slew {SLEWS[case] * 1e9:g} ns")
     result = {"slews": list(SLEWS), "width": widths, "resolution": PULSE_RANGE / 2 ** PULSE_STEPS, "runs": runs}
     return cell.name, pulse.name, corner["name"], result, time.monotonic() - started
 

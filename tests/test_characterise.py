@@ -308,6 +308,26 @@ def test_datasheet_of_a_garbled_table_fails():
         datasheet.render(libraries)
 
 
+def power_group(when, value):
+    when_line = f'  when : "{when}";' if when else ""
+    return (f'internal_power () {{ related_pin : "A"; {when_line} rise_power (energy_5x5) {{ '
+            f'values ( "0, 0, 0", "0, 0, {value}" ); }} }}\n')
+
+
+# The most specific group that a timing group's state allows, in either order
+@pytest.mark.parametrize("groups", [[("", 1.0), ("B", 2.0)], [("B", 2.0), ("", 1.0)]])
+def test_datasheet_energy_comes_from_the_group_nearest_the_timing_state(groups):
+    text = "".join(power_group(when, value) for when, value in groups)
+    assert datasheet.power(text, "A", "B & RESET_B", "rise_power") == 2.0
+    assert datasheet.power(text, "A", "RESET_B", "rise_power") == 1.0
+
+
+def test_datasheet_energy_of_a_group_in_another_state_fails():
+    text = power_group("!B", 2.0) + power_group("B & Q", 3.0)
+    with pytest.raises(CharacteriseError, match="no internal_power rise_power from A when 'B'"):
+        datasheet.power(text, "A", "B", "rise_power")
+
+
 # The kit's diode library has tt, ss and ff sections only
 @pytest.mark.parametrize("name, section", [("tt", "dio_tt"), ("ss", "dio_ss"), ("ff", "dio_ff"), ("sf", "dio_tt"), ("fs", "dio_tt")])
 def test_model_lines_name_a_diode_section_the_kit_has(name, section):

@@ -15,12 +15,20 @@ ROOT = Path(__file__).resolve().parents[1]
 VDD = 3.3
 SLEW = 0.2e-9
 
-# Side states in which each input's edges leave the output still, one internal power group each
+# Side states in which each input's edges leave the output still, one run each
 SIDE_STATES = {
     "atoll_tinv_1": {"A": ["!EN"], "EN": ["!A", "A"]},
     "atoll_c2_1": {"A": ["B", "!B"], "B": ["A", "!A"]},
     "atoll_c2r_1": {"A": ["B & RESET_B", "!B & RESET_B"], "B": ["A & RESET_B", "!A & RESET_B"],
                     "RESET_B": ["A & !B", "!A & B"]},
+}
+
+# The when of each side state's internal power group: a C-element's names the level Q holds
+WHENS = {
+    "atoll_tinv_1": {"A": ["!EN"], "EN": ["!A", "A"]},
+    "atoll_c2_1": {"A": ["B & Q", "!B & !Q"], "B": ["A & Q", "!A & !Q"]},
+    "atoll_c2r_1": {"A": ["B & RESET_B & Q", "!B & RESET_B & !Q"], "B": ["A & RESET_B & Q", "!A & RESET_B & !Q"],
+                    "RESET_B": ["A & !B & !Q", "!A & B & !Q"]},
 }
 
 
@@ -122,13 +130,46 @@ def test_each_side_state_gets_a_group_with_both_edges_in_picojoules():
     lines = liberty.input_power("atoll_c2_1", "A", fake_runs("atoll_c2_1"))
     text = "\n".join(lines)
     print(text)
-    assert re.findall(r'when : "([^"]+)";', text) == ["B", "!B"]
+    assert re.findall(r'when : "([^"]+)";', text) == ["B & Q", "!B & !Q"]
     assert text.count("rise_power (passive_energy_5)") == 2 and text.count("fall_power (passive_energy_5)") == 2
     assert '"0.04, 0.05, 0.06, 0.07, 0.08"' in text and '"0.08, 0.09, 0.1, 0.11, 0.12"' in text
 
 
 def test_inverter_pin_gets_no_group():
     assert liberty.input_power("atoll_inv_1", "A", {}) == []
+
+
+@pytest.mark.parametrize("name", list(WHENS))
+def test_each_group_names_the_level_a_stored_output_holds(name):
+    found = {pin: [] for pin in WHENS[name]}
+    for arc in characterise.passive_arcs()[name]:
+        when = liberty.passive_when(name, arc)
+        if when not in found[arc.related]:
+            found[arc.related].append(when)
+    print(name, found)
+    assert found == WHENS[name]
+
+
+# Level a C-element holds after a path
+@pytest.mark.parametrize("name, path, level", [
+    ("atoll_c2_1", [{"A": 1, "B": 1}, {"A": 0, "B": 1}], True),
+    ("atoll_c2_1", [{"A": 0, "B": 0}, {"A": 1, "B": 0}, {"A": 0, "B": 0}], False),
+    ("atoll_c2_1", [{"A": 0, "B": 0}, {"A": 1, "B": 0}, {"A": 1, "B": 1}, {"A": 0, "B": 1}], True),
+    ("atoll_c2_1", [{"A": 1, "B": 1}, {"A": 1, "B": 0}, {"A": 0, "B": 0}, {"A": 0, "B": 1}], False),
+    ("atoll_c2r_1", [{"A": 1, "B": 1, "RESET_B": 1}, {"A": 1, "B": 0, "RESET_B": 1}], True),
+    ("atoll_c2r_1", [{"A": 1, "B": 1, "RESET_B": 1}, {"A": 1, "B": 0, "RESET_B": 0}, {"A": 1, "B": 0, "RESET_B": 1}], False),
+    ("atoll_c2r_1", [{"A": 1, "B": 1, "RESET_B": 0}], False),
+])
+def test_stored_level_follows_the_statetable(name, path, level):
+    assert liberty.stored_level(name, path) is level
+
+
+@pytest.mark.parametrize("path", [[{"A": 1, "B": 0}], [{"A": 0, "B": 1}, {"A": 1, "B": 0}]])
+def test_a_path_that_never_sets_q_fails(path):
+    assert liberty.stored_level("atoll_c2_1", path) is None
+    arc = Arc("Q", "A", "fall", path, when="!B", kind="passive")
+    with pytest.raises(CharacteriseError, match="never sets Q"):
+        liberty.passive_when("atoll_c2_1", arc)
 
 
 def test_a_missing_run_fails_the_liberty():
@@ -175,7 +216,7 @@ def test_every_input_has_power_for_edges_that_leave_the_output_still(corner):
     path = ROOT / "lib" / f"{liberty.file_name(characterise.corner_of(corner))}.lib"
     text = path.read_text()
     missing = []
-    for cell, pins in SIDE_STATES.items():
+    for cell, pins in WHENS.items():
         for pin, states in pins.items():
             groups = input_groups(text, cell, pin)
             for when in states:
@@ -191,7 +232,7 @@ def test_every_input_has_power_for_edges_that_leave_the_output_still(corner):
 
 
 # OpenSTA with A toggling, B low and Q still: its internal power is A's density times the mean of
-# the rise and fall energies of the group when !B, at the input slew of the first table point
+# the rise and fall energies of the group when !B & !Q, at the input slew of the first table point
 def test_opensta_reports_the_input_power_of_edges_that_leave_the_output_still():
     path = ROOT / "lib/atoll_tt_3p30V_25C.lib"
     case = ROOT / "tests/cases/input_power"
@@ -204,8 +245,8 @@ def test_opensta_reports_the_input_power_of_edges_that_leave_the_output_still():
     assert row, "OpenSTA printed no power row for u1"
     internal = float(row.group(1))
     assert internal > 0, f"OpenSTA reports {internal} W of internal power for A's edges with Q still"
-    edges = input_groups(path.read_text(), "atoll_c2_1", "A").get("!B", {})
-    assert set(edges) == {"rise", "fall"}, "pin A of atoll_c2_1 has no rise and fall power when !B"
+    edges = input_groups(path.read_text(), "atoll_c2_1", "A").get("!B & !Q", {})
+    assert set(edges) == {"rise", "fall"}, "pin A of atoll_c2_1 has no rise and fall power when !B & !Q"
     expected = 0.1e9 * (edges["rise"][0] + edges["fall"][0]) / 2 * 1e-12
     print(f"OpenSTA internal power {internal * 1e6:.4f} uW; A's density times the table's mean energy {expected * 1e6:.4f} uW")
     assert internal == pytest.approx(expected, rel=1e-3)
@@ -249,7 +290,7 @@ def test_fall_energy_of_a_with_b_high_agrees_with_a_hand_estimate():
     charged = found["nmos_gates"] + found["wiring"] + found["nmos_junction"]
     hand = charged * VDD ** 2
     groups = input_groups((ROOT / "lib/atoll_tt_3p30V_25C.lib").read_text(), "atoll_c2_1", "A")
-    table = groups["B"]["fall"][0] * 1e-12
+    table = groups["B & Q"]["fall"][0] * 1e-12
     print(f"atoll_c2_1 A falling, B high, 50 ps at tt: table {table * 1e15:.1f} fJ, hand {hand * 1e15:.1f} fJ from "
           + ", ".join(f"{key} {value * 1e15:.2f} fF" for key, value in found.items()))
     assert 0.75 < table / hand < 1.33

@@ -58,6 +58,24 @@ def timing(pin_text, related, when, kind, table_name):
     raise CharacteriseError(f"no {kind} {table_name} from {related} when '{when}'")
 
 
+def power(pin_text, related, when, table_name):
+    """One table entry of the internal power group that holds an edge of a timing group."""
+    # A rise and a fall in two states share one group, whose when keeps the literals both have
+    literals = {word.strip() for word in when.split("&") if word.strip()}
+    found = []
+    for match in re.finditer(r"internal_power \(\) \{", pin_text):
+        body = group_body(pin_text[match.start():], match.group(0))
+        found_related = re.search(r'related_pin : "([^"]+)";', body)
+        found_when = re.search(r'when : "([^"]+)";', body)
+        words = {word.strip() for word in found_when.group(1).split("&")} if found_when else set()
+        table = group_body(body, f"{table_name} (")
+        if found_related and found_related.group(1) == related and words <= literals and table is not None:
+            found.append((len(words), table))
+    if not found:
+        raise CharacteriseError(f"no internal_power {table_name} from {related} when '{when}'")
+    return entry(re.search(r"values \((.*?)\);", max(found, key=lambda pair: pair[0])[1], re.S).group(1))
+
+
 def figures(text, cell, output, related, whens):
     body = group_body(text, f"cell ({cell}) {{")
     if body is None:
@@ -70,7 +88,7 @@ def figures(text, cell, output, related, whens):
     for edge, when in whens.items():
         found[f"delay_{edge}"] = timing(out_pin, related, when, "timing", f"cell_{edge}")
         found[f"slew_{edge}"] = timing(out_pin, related, when, "timing", f"{edge}_transition")
-        found[f"energy_{edge}"] = timing(out_pin, related, when, "internal_power", f"{edge}_power")
+        found[f"energy_{edge}"] = power(out_pin, related, when, f"{edge}_power")
     return found
 
 

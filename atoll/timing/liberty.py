@@ -213,12 +213,41 @@ def condition(levels, stored, output):
     return "&".join(words) or "1"
 
 
+def stored_level(name, path):
+    """The level a statetable cell holds after a path of input vectors, None while no row has set it."""
+    pins, rows = STATETABLES[name]
+    inputs = pins.split('"')[1].split()
+    level = None
+    for vector in path:
+        for row in rows.split(","):
+            wanted, _, action = (part.split() for part in row.split(":"))
+            if all(want == "-" or (want == "H") == bool(vector[pin]) for want, pin in zip(wanted, inputs)):
+                if action != ["N"]:
+                    level = action == ["H"]
+                break
+    return level
+
+
+def passive_when(name, arc):
+    """The when of an input edge that leaves the output still, with the level a stored output holds."""
+    # OpenSTA charges an input's group on each of its edges while the when holds. A C-element input
+    # edge with Q at the other level than the side input moves Q, and Q's own group holds that
+    # energy, so the when names Q too. The tri-state inverter's Y is left out: OpenSTA takes Y as
+    # independent of A, which Y follows, so "A & !Y" would charge EN at the square of A's duty.
+    if name not in STATETABLES:
+        return arc.when
+    level = stored_level(name, arc.path)
+    if level is None:
+        raise CharacteriseError(f"{name}: the path of {arc.name} never sets {arc.output}")
+    return f"{arc.when} & {'' if level else '!'}{arc.output}"
+
+
 def input_power(name, pin, runs):
     """One internal power group per side state, for the edges of an input that leave the output still."""
     groups = {}
     for arc in passive_arcs().get(name, []):
         if arc.related == pin:
-            groups.setdefault(arc.when, {})[arc.edge] = arc
+            groups.setdefault(passive_when(name, arc), {})[arc.edge] = arc
     lines = []
     for when, edges in groups.items():
         lines += ["internal_power () {", f'  when : "{when}";']
@@ -236,6 +265,56 @@ def input_power(name, pin, runs):
                       f'    values ("{numbers(energy, 1e-12)}");', "  }"]
         lines.append("}")
     return lines
+
+
+def shared_literals(first, second):
+    """The literals two when conditions have in common, as a when of their own."""
+    words = [word.strip() for word in first.split("&")]
+    others = {word.strip() for word in second.split("&")}
+    return " & ".join(word for word in words if word and word in others)
+
+
+def output_power(name, runs):
+    """Internal power groups of the output, as (arcs, lines), with both edges wherever the cell has them."""
+    # OpenSTA averages a group's rise and fall tables and takes a missing one as zero, so a group
+    # with one edge counts half its energy. A rise and a fall of one related pin in two states
+    # share a group whose when keeps the literals both states have: the output edge itself tells
+    # which state it came from. A fall left without a rise, such as a clear with the inputs
+    # unequal, keeps a group of its own.
+    states = {}
+    for arc in cells()[name].arcs:
+        if arc.name not in runs or "energy" not in runs[arc.name]:
+            raise CharacteriseError(f"{name}: arc {arc.name} has no energy run")
+        energy = runs[arc.name]["energy"]
+        if energy is None:
+            continue
+        try:
+            energy = np.array(energy, dtype=float)
+        except (TypeError, ValueError):
+            energy = None
+        if energy is None or energy.shape != (len(SLEWS), len(LOADS)) or not np.isfinite(energy).all():
+            raise CharacteriseError(f"{name}: arc {arc.name} holds no energy for each of the {len(SLEWS)} by {len(LOADS)} table points")
+        states.setdefault(arc.related, {}).setdefault(arc.when, []).append(arc)
+    groups = []
+    for related, by_when in states.items():
+        whole = [(when, arcs) for when, arcs in by_when.items() if len({arc.edge for arc in arcs}) == 2]
+        single = [(when, arcs) for when, arcs in by_when.items() if len({arc.edge for arc in arcs}) < 2]
+        edges = [arcs[0].edge for _, arcs in single]
+        if len(single) == 2 and sorted(edges) == ["fall", "rise"]:
+            whole.append((shared_literals(single[0][0], single[1][0]), single[0][1] + single[1][1]))
+            single = []
+        groups += [(related, when, arcs) for when, arcs in whole + single]
+
+    # Keep each group's tables in the order of the cell's arcs
+    order = {arc.name: number for number, arc in enumerate(cells()[name].arcs)}
+    found = []
+    for related, when, arcs in groups:
+        arcs = sorted(arcs, key=lambda arc: order[arc.name])
+        lines = ["internal_power () {", f'  related_pin : "{related}";'] + [f'  when : "{when}";'] * bool(when)
+        for arc in arcs:
+            lines += indent(table(f"{arc.edge}_power", "energy_5x5", runs[arc.name]["energy"], 1e-12))
+        found.append((arcs, lines + ["}"]))
+    return found
 
 
 def cell_group(name, area, found, vdd):
@@ -300,6 +379,7 @@ def cell_group(name, area, found, vdd):
     groups = {}
     for arc in spec.arcs:
         groups.setdefault((arc.related, arc.when, arc.kind, arc.sense), []).append(arc)
+    power = output_power(name, runs)
     for (related, when, kind, sense), arcs in groups.items():
         lines += ["    timing () {", f'      related_pin : "{related}";', f"      timing_sense : {sense};", f"      timing_type : {kind};"]
         lines += [f'      when : "{when}";'] * bool(when)
@@ -308,13 +388,7 @@ def cell_group(name, area, found, vdd):
             lines += indent(table(f"cell_{arc.edge}", "delay_5x5", tables["delay"], 1e-9), 3)
             lines += indent(table(f"{arc.edge}_transition", "delay_5x5", tables["slew"], 1e-9), 3)
         lines.append("    }")
-        powered = [arc for arc in arcs if runs[arc.name]["energy"] is not None]
-        if powered:
-            lines += ["    internal_power () {", f'      related_pin : "{related}";']
-            lines += [f'      when : "{when}";'] * bool(when)
-            for arc in powered:
-                lines += indent(table(f"{arc.edge}_power", "energy_5x5", runs[arc.name]["energy"], 1e-12), 3)
-            lines.append("    }")
+        lines += [line for powered, group in power if powered[-1] in arcs for line in indent(group, 2)]
     lines += ["  }", "}"]
     return lines
 

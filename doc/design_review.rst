@@ -148,11 +148,14 @@ Findings
      - Disable arcs carry transition tables, and the project compares the
        disable delay at one point with a second simulation.
      - Covered: the disable arcs of ``atoll_tinv_1`` carry transition
-       tables, and OpenSTA reads the Liberty with no warning in signoff's
-       liberty check. ``python -m atoll.timing.disable`` (run by
-       ``tests/test_disable.py``) compares both disable delays and both
-       transitions at 0.5 ns and 15 fF with a second simulation of its own,
-       and a copy with the two delays exchanged or one doubled fails it.
+       tables, measured on the cell's own current into Y (see
+       ``doc/characterisation.rst``), and OpenSTA reads the Liberty with no
+       warning in signoff's liberty check. ``python -m atoll.timing.disable``
+       (run by ``tests/test_disable.py``) compares both disable delays and
+       both transitions at 0.5 ns and 15 fF with a second simulation of its
+       own, and a copy with any entry doubled or halved, or with the delays
+       or transitions exchanged, fails it. ``tests/test_disable_timing.py``
+       checks that OpenSTA times the disable from EN falling only.
    * - 12
      - Tap spacing
      - ``tapcell -distance`` is a checkerboard distance. One tap every 40 um
@@ -344,7 +347,12 @@ budget. Its findings are numbered on from the second round.
        passes.
      - medium
      - RESET_B's pulse width is a ``min_pulse_width`` timing group.
-     - Not built yet. It comes with the timing views, and its row is in ``signoff/pending``.
+     - Covered: RESET_B of ``atoll_c2r_1`` has a ``min_pulse_width`` group
+       whose ``fall_constraint`` is measured at every table slew and corner.
+       signoff's arcs report shows its pulse item at tt, ss and ff and
+       passes it, and ``tests/test_reset.py`` checks the 0.2 ns entry at tt
+       with a second simulation that clears at the stated width in both
+       holding states and fails 5 ps short of it in the worse one.
    * - 19
      - OpenSTA switches ``clear`` arcs off
      - By default OpenSTA disables clear arcs, so its SDF gives RESET_B to Q as 0.000 ns, and a
@@ -352,14 +360,23 @@ budget. Its findings are numbered on from the second round.
      - medium
      - Every OpenSTA script sets ``sta_preset_clear_arcs_enabled 1``, and the SDF test compares
        RESET_B to Q with the table value.
-     - Not built yet. It comes with the timing views, and its row is in ``signoff/pending``.
+     - Covered: ``tests/test_sdf.py`` finds every script of the project that reads Liberty and
+       fails on one without the setting. On one ``atoll_c2r_1`` at a table point, OpenSTA's SDF
+       gives each RESET_B to Q entry exactly its table value, and the same script with OpenSTA's
+       default writes 0.000, which the test shows the check catching. In the routed block's SDF
+       every conditional IOPATH carries its COND and no RESET_B to Q entry is 0. OpenSTA writes
+       RESET_B's WIDTH as 0.000 in every case, which stays a listed miss of that test.
    * - 20
      - ``max_capacitance`` lies outside the tables
      - The slew rule gives loads of 0.09 to 0.49 pF against a last table load of 0.1 pF, which
        nothing compares with ngspice.
      - medium
      - ``max_capacitance`` is the smaller of the rule's load and the last characterised load.
-     - Not built yet. It comes with the timing views, and its row is in ``signoff/pending``.
+     - Covered: the Liberty writer takes the smaller of the two, and ``tests/test_liberty.py``
+       checks for every output at every corner that ``max_capacitance`` is at most the last
+       table load and that the slew there is at most ``max_transition``. The one limit below
+       0.1 pF, 0.0882 pF for ``atoll_tinv_1`` at ss, is compared with a hand interpolation of
+       its table row.
    * - 21
      - The inverter's wiring row has no way to close
      - ``inv_fo4_wiring`` stays pending with no action named.
@@ -368,3 +385,11 @@ budget. Its findings are numbered on from the second round.
        four rounds' records and no cell is widened for it.
      - Covered: ``inv_fo4_wiring`` is measured and printed at every run and stays in
        ``signoff/pending`` with its reason.
+
+The third round found the disable current crossing 10 % of its enabled value once at every slew it
+tried. The project's characterisation found one case where it does not. On the extracted
+``atoll_tinv_1`` at tt with a 0.2 ns input slew, the current of the disable with Y leaving 1 crosses
+three times: it falls through 10 % at 162.5 ps, rises back over it when EN's ramp ends at 166.7 ps,
+and falls through again at 172.2 ps. The characteriser takes the last fall, and
+``tests/test_characterise.py`` keeps the case as a listed miss. Every other corner, edge and slew
+crosses once.

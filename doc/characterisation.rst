@@ -68,7 +68,7 @@ loaded by a capacitor.
    * - Input slew index
      - 0.05, 0.2, 0.5, 1.2 and 2.5 ns
    * - Load index
-     - 1, 5, 15, 40 and 100 fF, also the outputs' ``max_capacitance``
+     - 1, 5, 15, 40 and 100 fF
    * - Units
      - ns, pF, V, pW for leakage, pJ for internal energy
 
@@ -95,11 +95,16 @@ What each table holds
      - From the input's 50 % crossing to the output's 50 % crossing.
    * - ``rise_transition``, ``fall_transition``
      - The output's 20 % to 80 % time.
-   * - ``rise_power``, ``fall_power``
+   * - ``rise_power``, ``fall_power`` of an output
      - Energy per transition drawn from VDD from the start of the input edge until the end of
        the run, less the standing leakage. On a rise the load's own C VDD² is subtracted, so the
        sum of a rise and a fall is the cell's internal energy. A fall can give a small negative
        figure, because the input edge couples charge back into VDD.
+   * - ``rise_power``, ``fall_power`` of an input
+     - Energy drawn from VDD, less leakage, by one edge of the input that leaves the output
+       still, at each table slew. The output is loaded by 100 fF in these runs, so that a
+       floating tri-state output keeps its level, and a run in which the output moves by more
+       than 10 % of VDD stops the characteriser.
    * - ``capacitance`` of an input
      - The charge that the moving input's source delivered over the edge at 0.05 ns and 1 fF,
        over VDD. ``rise_capacitance`` and ``fall_capacitance`` are the largest of the arcs that
@@ -108,32 +113,280 @@ What each table holds
    * - ``leakage_power``
      - Power from VDD at the DC operating point of every input state and, for the C-elements,
        every stored value that the state allows. ``cell_leakage_power`` is the mean of the states.
+       A figure within 1e-3 pW of zero is written as 0 (see Leakage below).
+   * - ``fall_constraint`` of a ``min_pulse_width`` group
+     - The shortest low pulse on RESET_B, at half swing with straight edges of the table's slew,
+       that clears Q from a stored 1 (see Reset below).
+
+Conventions
+===========
+
+The views follow the kit's own library wherever the kit has a convention, because OpenSTA,
+OpenROAD and Yosys were tuned on it. The table lists what each Liberty file states.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Item
+     - Convention
+   * - ``max_capacitance``
+     - On every output with arcs, the load at which the output slew at the slowest table slew
+       reaches ``max_transition`` (2.5 ns) in the worst of its arcs, or the last table load of
+       0.1 pF where that is smaller, so that no allowed load lies beyond the tables. The table row
+       is read linearly in load, as OpenSTA reads it. Disable arcs and constraints take no part.
+       The tie cells' outputs have no arcs and no limit, as the kit's tie cells have none.
+   * - ``cell_footprint``
+     - The cell's name without ``atoll_`` and the drive: ``inv``, ``buf``, ``tinv``, ``c2``,
+       ``c2r``, ``tiehi``, ``tielo``, ``tap`` and ``fill``.
+   * - Tap and fill cells
+     - ``dont_touch`` and ``dont_use``, and ``is_filler_cell`` on the fill cells, as the kit
+       marks ``sg13g2_fill_1``. The kit has no tap cell. ``atoll_tap_1`` is no filler, so that a
+       tool that removes or swaps fillers keeps its well and substrate ties.
+   * - C-element outputs
+     - A ``statetable`` over the inputs and the internal node IQ, ``state_function : "IQ"`` on Q
+       and ``internal_node : "IQ"`` on the internal pin, as the kit's statetable cells have.
+   * - ``when`` and ``sdf_cond``
+     - Every ``when`` of a timing group has its ``sdf_cond`` in the kit's form, for example
+       ``"A == 1'b1 && B == 1'b0"``, so that an SDF written by OpenSTA gives each conditional
+       IOPATH its COND.
+   * - Three-state output
+     - ``three_state : "!EN"``. The enable arc is ``positive_unate`` (EN rises) and the disable
+       arc ``negative_unate`` (EN falls), the mirror of the kit's ``sg13g2_einvn_2``, whose enable
+       is active low.
+   * - Reset
+     - RESET_B to Q of ``atoll_c2r_1`` is a ``clear`` arc, ``positive_unate``, beside the
+       combinational rise arc when A and B are high. RESET_B has a ``min_pulse_width`` group.
+   * - Input power
+     - Every input of ``atoll_tinv_1``, ``atoll_c2_1`` and ``atoll_c2r_1`` has ``internal_power``
+       for the edges that leave the output still. The inverter and buffer have none, because
+       every edge of their input moves Y.
+
+OpenSTA disables ``clear`` and ``preset`` arcs unless ``sta_preset_clear_arcs_enabled`` is 1.
+Set it before you read the Liberty in every OpenSTA or OpenROAD script::
+
+    set sta_preset_clear_arcs_enabled 1
+    read_liberty lib/atoll_tt_3p30V_25C.lib
+
+Without it, OpenSTA reports RESET_B to Q as disabled and writes it into an SDF as 0.000 ns. Every
+script of the project sets it, and a test fails on one that reads Liberty without it.
 
 Cells
 =====
 
-``atoll_c2_1`` and ``atoll_c2r_1`` are described with ``statetable`` groups and an internal node
-IQ, which OpenSTA and Yosys read with no warning. An arc from A to Q has a ``when`` condition that
-holds B at the level that lets Q move: ``B`` for the rise and ``!B`` for the fall (with
-``RESET_B`` high for ``atoll_c2r_1``), and the same from B. ``atoll_c2r_1`` also has RESET_B to Q
-arcs. The clear (RESET_B falling, Q falling) has one arc for each stored-high state, with the
-conditions ``A & B``, ``A & !B`` and ``!A & B``. The rise of Q on RESET_B's rising edge has the
-condition ``A & B``.
+An arc from A to Q of ``atoll_c2_1`` and ``atoll_c2r_1`` has a ``when`` condition that holds B at
+the level that lets Q move: ``B`` for the rise and ``!B`` for the fall (with ``RESET_B`` high for
+``atoll_c2r_1``), and the same from B.
 
 ``atoll_tinv_1`` has an A to Y arc with the condition ``EN``, and three-state enable and disable
-arcs from EN to Y. Pin Y states ``three_state : "!EN"``. Its capacitance is measured with the
-driver off: EN = 0, and a 50 ps ramp forced onto Y, each way. For an enable arc, Y is first held at
-the rail it must leave through 100 kOhm, which is released 1 ns before the edge. For a disable arc,
-a 100 kOhm resistor pulls Y towards the other rail throughout. The disable delay runs from EN's
-50 % crossing to Y moving 10 % of VDD from where the driver held it, and the disable transition is
-Y's 20 % to 80 % time on its way from there to the pull's rail. Both therefore hold the pull's own
-RC time, about 0.1 RC and 1.4 RC. OpenSTA needs the transition tables (without them it gives
-warning 1210). signoff does not simulate disable arcs, so ``python -m atoll.timing.disable`` compares the
-two disable delays at 0.5 ns and 15 fF with a second simulation of its own, and its test runs in
-``make check``.
+arcs from EN to Y. Its Y capacitance is measured with the driver off: EN = 0, and a 50 ps ramp
+forced onto Y, each way. For an enable arc, Y is first held at the rail it must leave through
+100 kOhm, which is released 1 ns before the edge.
+
+A disable arc describes the cell and not the net. An ideal source holds Y at half the supply, and
+the characteriser records the current that the cell drives into Y while EN falls. The disable delay
+runs from EN's 50 % crossing to the last time that this current falls through 10 % of its value
+before the EN edge. The disable transition is the current's 90 % to 10 % fall time. Because the
+source holds Y, the load does not change these figures, and each row of the disable tables is
+constant. In one case the current crosses 10 % three times: at tt with a 0.2 ns slew, with Y
+leaving 1, it falls through 10 % at 162.5 ps, rises back over it when EN's ramp ends at 166.7 ps
+and falls through again at 172.2 ps. The table holds the last fall. EN's fall capacitance comes
+from the disable arcs, with Y held at half the supply.
+
+The first release pulled Y through 100 kOhm and measured that resistor's RC, 0.45 to 14.2 ns at
+every corner, above ``max_transition``. OpenSTA put it on the test block's bus nets as 2.82 and
+3.00 ns slews, and on every gate that a tri-state inverter drives even with EN held at 1.
+
+.. list-table:: Disable arcs of ``atoll_tinv_1`` at 0.5 ns input slew, in ns
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Delay, Y leaves 0
+     - Delay, Y leaves 1
+     - Transition, Y leaves 0
+     - Transition, Y leaves 1
+   * - tt
+     - 0.103 (0.269)
+     - 0.233 (0.519)
+     - 0.432 (2.42)
+     - 0.178 (2.41)
+   * - ss
+     - 0.087 (0.244)
+     - 0.296 (0.573)
+     - 0.416 (2.43)
+     - 0.205 (2.43)
+   * - ff
+     - 0.125 (0.326)
+     - 0.197 (0.486)
+     - 0.451 (2.41)
+     - 0.162 (2.41)
+
+The figures in parentheses are the first release's (commit 0033a77) at 15 fF. Over the three
+corners the disable delays now span 0.017 to 0.78 ns and the transitions 0.039 to 2.45 ns.
 
 The tie cells have an output function of 1 or 0, no arcs and their leakage. The tap and fill cells
-have only their area and supply pins, with ``dont_use`` and ``dont_touch`` set.
+have only their area, supply pins and the marks above.
+
+Reset
+=====
+
+RESET_B to Q of ``atoll_c2r_1`` has one ``clear`` arc for each state that holds a 1, with the
+conditions ``A & B``, ``A & !B`` and ``!A & B``. The rise of Q on RESET_B's rising edge, with A and
+B high, is a combinational arc of its own.
+
+The ``min_pulse_width`` group's ``fall_constraint`` is indexed by RESET_B's own transition, as the
+kit indexes the reset width of ``sg13g2_dfrbp_1``, because the width grows with the slew. Each
+entry is the shortest low pulse that clears Q from a stored 1 with A and B unequal. With A and B
+high the stack sets Q again as soon as RESET_B returns, so only the unequal states can hold a
+cleared Q. A pulse clears when Q and the storage node X stay within 10 % of VSS through the second
+half of a 2 ns wait after RESET_B is back high. The characteriser halves the range 0 to 4.096 ns
+twelve times, which resolves the width to 1 ps. Each ngspice run takes one halving step of all
+five slews, and the table holds the longer of the two unequal states, which is A low and B high
+at every slew and corner.
+
+.. list-table:: Shortest clearing RESET_B pulse, in ns
+   :header-rows: 1
+   :widths: 20 16 16 16 16 16
+
+   * - Corner
+     - 0.05 ns
+     - 0.2 ns
+     - 0.5 ns
+     - 1.2 ns
+     - 2.5 ns
+   * - tt
+     - 0.263
+     - 0.345
+     - 0.520
+     - 0.852
+     - 1.379
+   * - ss
+     - 0.411
+     - 0.470
+     - 0.647
+     - 0.978
+     - 1.482
+   * - ff
+     - 0.186
+     - 0.281
+     - 0.453
+     - 0.796
+     - 1.358
+
+signoff's arcs check simulates the 0.05 ns entry at each corner and requires the cell to clear
+there and to be disturbed 30 % short of it. A second simulation of the project, with a pulse
+source written apart from the characteriser, clears at the stated 0.345 ns at tt and 0.2 ns slew in
+both states and does not clear at 0.340 ns with A low and B high.
+
+Note that the Verilog model clears on a RESET_B pulse of any length, and that OpenSTA 3.1.0
+writes RESET_B's WIDTH into an SDF as 0.000 ns, because it computes a width check only on a pin
+that has other timing checks. Take the reset pulse width from the Liberty.
+
+Input power
+===========
+
+Each input group names the side state and the level that Q holds, so that it covers only the edges
+that leave Q still.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Cell
+     - Pin
+     - ``when`` of its groups
+   * - ``atoll_c2_1``
+     - A
+     - ``B & Q``, ``!B & !Q`` (and ``A & Q``, ``!A & !Q`` on B)
+   * - ``atoll_c2r_1``
+     - A
+     - ``B & RESET_B & Q``, ``!B & RESET_B & !Q`` (and the same on B with A)
+   * - ``atoll_c2r_1``
+     - RESET_B
+     - ``A & !B & !Q``, ``!A & B & !Q``, with Q cleared
+   * - ``atoll_tinv_1``
+     - A
+     - ``!EN``, with Y floating at the level it last drove
+   * - ``atoll_tinv_1``
+     - EN
+     - ``A``, ``!A``, with Y at the level that A drives
+
+OpenSTA charges an input group on every edge of the input while its ``when`` holds, and the output
+groups already hold the whole energy of the edges that move Q, so an input group without Q would
+count those edges twice. The EN groups name A alone, because OpenSTA takes the duty of Y as
+independent of A and would weigh ``A & !Y`` by the square of A's duty. RESET_B edges with A and B
+low draw about 2 fJ a cycle and have no group.
+
+Each output has one ``internal_power`` group per related pin, which holds both the rise and the
+fall energy, because OpenSTA averages the two tables of a group and counts a missing one as zero.
+The group keeps only the ``when`` literals that the rise and fall states share, so the groups of
+``atoll_c2_1`` have no ``when`` and those of A and B on ``atoll_c2r_1`` have ``RESET_B``. The
+clears of ``atoll_c2r_1`` with A and B unequal have no rise in their state and keep a group with
+``fall_power`` alone, which OpenSTA counts at half.
+
+Some input tables hold a small negative energy on a rising edge, which returns gate charge to VDD.
+The sum of a rise and a fall is positive at every slew.
+
+.. list-table:: Input energy of ``atoll_c2_1`` and ``atoll_c2r_1`` at tt and 0.05 ns, in pJ per edge
+   :header-rows: 1
+   :widths: 20 16 32 16 16
+
+   * - Cell
+     - Pin
+     - Side state
+     - Rise
+     - Fall
+   * - ``atoll_c2_1``
+     - A
+     - B high, Q high
+     - 0.0366
+     - 0.0805
+   * - ``atoll_c2_1``
+     - A
+     - B low, Q low
+     - 0.0389
+     - 0.0841
+   * - ``atoll_c2_1``
+     - B
+     - A high, Q high
+     - 0.0451
+     - 0.0668
+   * - ``atoll_c2_1``
+     - B
+     - A low, Q low
+     - 0.0287
+     - 0.0882
+   * - ``atoll_c2r_1``
+     - RESET_B
+     - A high, B low, Q low
+     - 0.0216
+     - 0.1418
+   * - ``atoll_c2r_1``
+     - RESET_B
+     - A low, B high, Q low
+     - 0.0077
+     - 0.1409
+   * - ``atoll_tinv_1``
+     - EN
+     - A low
+     - 0.0000
+     - 0.0626
+
+Over one cycle of A and B on the extracted ``atoll_c2_1`` at tt (A rises, B rises, A falls, B
+falls, 50 ps edges, 1 fF on Q), ngspice finds 578.5 fJ, of which the two edges of A that leave Q
+still draw 121.8 fJ (21 %). OpenSTA's ``report_power`` over the same cycle gives 565.6 fJ, 2.2 %
+less. With the first release's views it gave 229.6 fJ.
+
+Leakage
+=======
+
+ngspice resolves a cell's leakage to about 1e-3 pW. The tie cells have no path from VDD to VSS,
+and print -1.8e-5 to 2.8e-5 pW, whose sign changes between corners and with the simulator's
+tolerances. The least real leakage is the inverter's 0.014 pW at ff, steady to three digits under
+every tolerance tried. A leakage within 1e-3 pW of zero is therefore written as 0, so the tie
+cells state 0 at every corner, and the writer stops on a negative leakage beyond it. No negative
+leakage is written.
 
 Verilog
 =======
@@ -142,7 +395,8 @@ Verilog
 primitives, and the tri-state inverter is a ``notif1``. Each module's ``specify`` block takes its
 path delays from the typical Liberty at the second slew and second load of each table (0.2 ns and
 5 fF), the worst ``when`` variant of each edge. The three-state path from EN to Y has the six-value
-form, with the disable delays for the transitions to z.
+form, with the disable delays for the transitions to z. The tap and fill cells have empty modules,
+as the kit ships for its own, so that a routed netlist with its fillers compiles.
 
 The test block's netlist is simulated in Icarus Verilog against these models with
 ``python flow/simulate_ring.py`` (run by ``make block`` and by the tests). While RESET_B is low, every ring stage
@@ -153,9 +407,10 @@ Figures
 =======
 
 The table gives one point of each main arc, at 0.2 ns input slew and 15 fF load, for each corner.
-The energy is the mean of the rise and the fall entries. The figures are from the committed
-Liberty files, written by ``make views JOBS=8`` at commit 4f7f2f6, and the table is made from them
-by ``python -m atoll.timing.datasheet``.
+The energy is the mean of the rise and the fall entries. The Liberty files were written by ``make
+characterise JOBS=8`` at commit bfe8f20, which rebuilt them byte for byte, and the table is made
+from them by ``python -m atoll.timing.datasheet``. The disable, pulse-width, input-energy and
+``max_capacitance`` figures above are from the same files.
 
 .. include:: characterisation_table.rst
 
@@ -163,9 +418,50 @@ Checks
 ======
 
 signoff's ``liberty`` check reads each file in OpenSTA and Yosys and compares it with the other
-views, and its ``arcs`` check simulates the delays, transitions, capacitances, energies and
-leakage again in ngspice and compares them within its limits. Its ``logic`` check runs every cell
-through its input vectors in ngspice at all five corners and compares the outputs with the
-Verilog model and the Liberty function. The project's own tests check the characteriser's
-measurements, the Y capacitance against a small-signal analysis, and the disable delays against a
-second simulation.
+views, and its ``arcs`` check simulates the delays, transitions, capacitances, energies, leakage
+and the RESET_B pulse width again in ngspice and compares them within its limits. Its ``logic``
+check runs every cell through its input vectors in ngspice at all five corners and compares the
+outputs with the Verilog model and the Liberty function. signoff does not simulate disable arcs,
+whole paths, ``max_capacitance``, SDF or the power that OpenSTA sums, so the project tests them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 68
+
+   * - Test
+     - What it checks, with the figures of the run at commit bfe8f20
+   * - ``tests/test_disable.py``
+     - ``python -m atoll.timing.disable`` simulates both disable edges again at tt, 0.5 ns and
+       15 fF, with its own deck that measures the holding source's current with ngspice's
+       ``meas``, and compares both delays and both transitions within 2 % or 2 ps. The largest
+       difference is 0.32 ps.
+   * - ``tests/test_disable_timing.py``
+     - OpenSTA times the disable from EN falling and none from EN rising. On the routed test
+       block at tt, with OpenRCX parasitics, ``report_check_types -max_slew`` finds no violation.
+       The largest bus slew is 0.40 ns.
+   * - ``tests/test_path.py``
+     - ``python -m atoll.timing.path`` times a chain of ``atoll_inv_1``, ``atoll_buf_1``,
+       ``atoll_tinv_1`` with EN at 1, ``atoll_c2_1`` and ``atoll_c2r_1`` in OpenSTA from the
+       typical Liberty, with a 0.5 ns input slew and a 15 fF load, and simulates the same chain of
+       extracted netlists in ngspice at tt. The side inputs are set by case analysis. OpenSTA gives
+       1.651 ns for the input's rise and 1.460 ns for its fall, against 1.581 and 1.430 ns, which
+       is 4.4 % and 2.1 % over and within the 5 % aim. Most of the rest is the tri-state
+       inverter's own Y capacitance, which OpenSTA adds to its load although the tables already
+       hold it.
+   * - ``tests/test_sdf.py``
+     - OpenSTA's SDF of one ``atoll_c2r_1`` at a table point gives each RESET_B to Q entry its
+       table value, and every conditional IOPATH of the routed block's SDF carries its COND.
+   * - ``tests/test_cycle_power.py``
+     - OpenSTA's ``report_power`` over the cycle above is within 5 % of ngspice and within 0.1 %
+       of the sum of the tables as OpenSTA weighs them.
+   * - ``tests/test_liberty.py``
+     - Footprints, marks, ``state_function``, no negative leakage, and ``max_capacitance`` at most
+       0.1 pF with the slew there at most 2.5 ns. The only limit below 0.1 pF is
+       ``atoll_tinv_1``'s at ss, 0.0882 pF, which a hand interpolation of its table row gives.
+   * - ``tests/test_input_power.py``
+     - Every input has rise and fall power in each side state, and the energy of A of
+       ``atoll_c2_1`` and of EN of ``atoll_tinv_1`` agrees with a hand estimate from the extracted
+       capacitances (80.5 fJ against 73.1 fJ, and 62.6 fJ against 72.7 fJ).
+   * - ``tests/test_block.py``
+     - The routed block's netlist with its taps and fillers compiles in Icarus Verilog with
+       ``verilog/atoll.v``.

@@ -41,9 +41,9 @@ You need the following tools. Except for the Python packages, they must already 
 | Magic | extraction for LVS and parasitics |
 | Netgen | LVS comparison |
 | ngspice | characterisation and benches |
-| OpenROAD | placing and routing the test block, and OpenSTA (`sta`) in signoff's Liberty check |
+| OpenROAD | placing and routing the test block, and OpenSTA (`sta`) in signoff's Liberty check and the project's timing, SDF and power tests |
 | Yosys | signoff's Liberty check |
-| Icarus Verilog | the ring simulation and signoff's logic check |
+| Icarus Verilog | the ring simulation, the routed block's netlist and signoff's logic check |
 | Python 3.11 | the generator and the tests, with the packages pinned in `requirements.txt` |
 | `signoff` | sign-off of the library |
 
@@ -73,6 +73,8 @@ make check
 | `check` | `test`, then `signoff` |
 | `mismatch` | writes `doc/mismatch.rst` from the report of the last signoff run |
 | `clean` | removes `build/` and the Python caches, and keeps `.venv` |
+
+When you time a design with these cells in OpenSTA or OpenROAD, set `set sta_preset_clear_arcs_enabled 1` before you read the Liberty. Without it OpenSTA disables the `clear` arcs from RESET_B, and its SDF gives them as 0. `doc/characterisation.rst` states each Liberty convention and how each table is measured.
 
 `.ci/run` is the script that CI runs. It installs the missing system packages, checks that the tools above are present, then runs `make cells`, `make characterise`, `make block` and `make check`. Each stage, and each half of `make check`, runs under `.ci/timed`, which prints the stage's wall time and the CPU time (user plus system) of every process that the stage ran. At the end CI prints the open items and a table of these times beside each stage's share of the CPU budget. The budget is set for the whole library, 16 cells and the study, so that CI ends within 60 minutes on a machine with 2 cores. The table marks a stage that is over its share and estimates the run on 2 cores as the install stage's wall time plus half the CPU time of every other stage. It also gives the mean and the largest ngspice analysis time of the sampled runs of each bench, and a run may take at most 2.5 s. You can run CI on your own machine with `bash .ci/run`.
 
@@ -111,7 +113,7 @@ Every open item is a row of `signoff/pending`, with a key and a reason of a few 
 |---|---|
 | `atoll/` | what every stage reads: kit (rule values and layers from the kit's own files), netlist (schematic reader), library (the cell table) |
 | `atoll/layout/` | the layout generator: template, place, route, draw, lef, generate, build, picture |
-| `atoll/timing/` | characterisation and the timing views: characterise, liberty, verilog, the datasheet table (datasheet), the second simulation of the disable arcs (disable) and the whole-path check against ngspice (path) |
+| `atoll/timing/` | characterisation and the timing views: characterise, liberty, verilog, the datasheet table (datasheet), the second simulation of the disable arcs (disable), the whole-path check against ngspice (path) and the SDF check (sdf) |
 | `atoll/studies/` | the comparison with the kit's cells (comparison), the mismatch report (mismatch) and the second simulation of the keeper bench (crosscheck); the logical-effort study comes with later work |
 | `cells/` | the schematics, written directly in SPICE |
 | `lef/`, `lib/`, `verilog/` | committed views |

@@ -422,14 +422,16 @@ views, and its ``arcs`` check simulates the delays, transitions, capacitances, e
 and the RESET_B pulse width again in ngspice and compares them within its limits. Its ``logic``
 check runs every cell through its input vectors in ngspice at all five corners and compares the
 outputs with the Verilog model and the Liberty function. signoff does not simulate disable arcs,
-whole paths, ``max_capacitance``, SDF or the power that OpenSTA sums, so the project tests them.
+whole paths, ``max_capacitance``, SDF or the power that OpenSTA sums, so the project tests them. The figures below were printed by
+``.venv/bin/python -m pytest -s`` on each test file, and by ``python -m atoll.timing.path`` and
+``python -m atoll.timing.disable``.
 
 .. list-table::
    :header-rows: 1
    :widths: 32 68
 
    * - Test
-     - What it checks, with the figures of the run at commit bfe8f20
+     - What it checks, with the figures it printed at commit 0bed7b6
    * - ``tests/test_disable.py``
      - ``python -m atoll.timing.disable`` simulates both disable edges again at tt, 0.5 ns and
        15 fF, with its own deck that measures the holding source's current with ngspice's

@@ -125,8 +125,12 @@ reader. Every layer comes from the kit's layer table. The merge fails when the D
 no GDS, when a LEF is missing, when a cell is empty or unresolved, and on any warning of the reader,
 and it compares every placed cell with its own GDS shape for shape before it writes the file.
 
-The block reads no Liberty yet, so placement and routing are not timing-driven and no timing is
-reported. The typical Liberty comes with the characterisation work.
+The script reads the typical Liberty with ``sta_preset_clear_arcs_enabled`` set to 1, but
+placement and routing are not timing-driven, because the resizer in timing-driven placement deletes
+buffers of a structural netlist. The tests time the routed block. ``tests/test_disable_timing.py``
+extracts its parasitics with OpenRCX and checks that no bus net exceeds ``max_transition``, and
+``tests/test_sdf.py`` writes its SDF and checks each conditional IOPATH and every RESET_B to Q
+entry.
 
 Results
 =======

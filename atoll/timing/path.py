@@ -13,6 +13,8 @@ from pathlib import Path
 import numpy as np
 
 from . import characterise
+from .verilog import VerilogError, arguments, read_table, simple
+from .verilog import read_liberty as parse_liberty
 
 ROOT = Path(__file__).resolve().parents[2]
 LIBERTY = ROOT / "lib/atoll_tt_3p30V_25C.lib"
@@ -111,59 +113,6 @@ def side_level(stage, pin, edge):
 
 # Read the Liberty
 
-def group_body(text, start, what):
-    depth = 1
-    for brace in re.finditer(r"[{}]", text[start:]):
-        depth += 1 if brace.group() == "{" else -1
-        if depth == 0:
-            return text[start:start + brace.start()]
-    raise PathError(f"{what} is not closed")
-
-
-def block(text, header, what):
-    """Body of the first group whose header matches."""
-    found = re.search(header + r"\s*\{", text)
-    if not found:
-        raise PathError(f"no {what}")
-    return group_body(text, found.end(), what)
-
-
-def attribute(text, name, what):
-    found = re.search(rf"^\s*{name}\s*:\s*\"?([^\";]+?)\"?\s*;", text, re.M)
-    if not found:
-        raise PathError(f"{what} states no {name}")
-    return found.group(1).strip()
-
-
-def numbers(text, what):
-    try:
-        values = [float(field) for field in text.replace('"', "").split(",")]
-    except ValueError:
-        raise PathError(f"{what} holds a value that is not a number") from None
-    if not all(math.isfinite(value) for value in values):
-        raise PathError(f"{what} holds a value that is not finite")
-    return values
-
-
-def delay_table(timing, name, where):
-    """(slews, loads, rows) of one table in a timing group, in the Liberty's units."""
-    found = re.search(rf"\b{name}\s*\(\s*\w+\s*\)\s*\{{", timing)
-    if not found:
-        raise PathError(f"no {name} in {where}")
-    body = group_body(timing, found.end(), f"{name} of {where}")
-    parts = {}
-    for key in ("index_1", "index_2", "values"):
-        part = re.search(rf"\b{key}\s*\((.*?)\)\s*;", body, re.S)
-        if not part:
-            raise PathError(f"{name} of {where} has no {key}")
-        parts[key] = part.group(1).replace("\\\n", " ")
-    slews, loads = numbers(parts["index_1"], f"{name} of {where}"), numbers(parts["index_2"], f"{name} of {where}")
-    rows = [numbers(row, f"{name} of {where}") for row in re.findall(r'"([^"]*)"', parts["values"])]
-    if len(rows) != len(slews) or any(len(row) != len(loads) for row in rows):
-        raise PathError(f"{name} of {where} is not {len(slews)} by {len(loads)}")
-    return slews, loads, rows
-
-
 def lookup(table, slew, load):
     """Bilinear interpolation of a delay table, extrapolating from the nearest pair of entries."""
     slews, loads, rows = table
@@ -181,40 +130,67 @@ def lookup(table, slew, load):
 def read_liberty(path, corner):
     """Units, the first stage's delay tables and its load's capacitance, checked against the corner."""
     try:
-        library = re.sub(r"/\*.*?\*/", "", Path(path).read_text(), flags=re.S)
-    except OSError as error:
-        raise PathError(f"cannot read Liberty {path}: {error.strerror}") from None
+        library = parse_liberty(path)
+        return liberty_figures(library, path, corner)
+    except VerilogError as error:
+        raise PathError(f"cannot read Liberty {path}: {error}") from None
+
+
+def numeric(group, name, where):
+    """One simple attribute that must be a number."""
+    text = simple(group, name, where)
+    if text is None:
+        raise PathError(f"{where} states no {name}")
+    try:
+        value = float(text)
+    except ValueError:
+        raise PathError(f"{where}: {name} '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise PathError(f"{where}: {name} '{text}' is not finite")
+    return value
+
+
+def only(groups, what):
+    if len(groups) != 1:
+        raise PathError(f"{len(groups)} {what}, not 1")
+    return groups[0]
+
+
+def liberty_figures(library, path, corner):
+    where = f"Liberty {path}"
 
     # Check the units, thresholds and conditions
-    time_unit = attribute(library, "time_unit", f"Liberty {path}")
-    load_unit = re.search(r"capacitive_load_unit\s*\(\s*1\s*,\s*(\w+)\s*\)", library)
-    if time_unit not in TIME_UNITS or not load_unit or load_unit.group(1).lower() not in LOAD_UNITS:
-        raise PathError(f"Liberty {path} has units the check does not know")
+    time_unit = simple(library, "time_unit", where)
+    load_unit = [word.strip().lower() for word in arguments(library, "capacitive_load_unit", where) or []]
+    if time_unit not in TIME_UNITS or len(load_unit) != 2 or load_unit[0] != "1" or load_unit[1] not in LOAD_UNITS:
+        raise PathError(f"{where} has units the check does not know")
     for name, wanted in THRESHOLDS.items():
-        stated = numbers(attribute(library, name, f"Liberty {path}"), name)[0]
+        stated = numeric(library, name, where)
         if stated != wanted:
-            raise PathError(f"Liberty {path} has {name} {stated:g}, not the {wanted} % the deck assumes")
+            raise PathError(f"{where} has {name} {stated:g}, not the {wanted} % the deck assumes")
     for name, wanted in (("nom_voltage", corner["vdd"]), ("nom_temperature", corner["temp"])):
-        stated = numbers(attribute(library, name, f"Liberty {path}"), name)[0]
+        stated = numeric(library, name, where)
         if stated != wanted:
-            raise PathError(f"Liberty {path} has {name} {stated:g}, not the {CORNER} corner's {wanted:g}")
+            raise PathError(f"{where} has {name} {stated:g}, not the {CORNER} corner's {wanted:g}")
 
     # Read the first stage's tables and the capacitance of the pin it drives
     first, second = STAGES[0], STAGES[1]
-    cell = block(library, rf"\bcell\s*\(\s*\"?{first.cell}\"?\s*\)", f"cell {first.cell} in Liberty {path}")
-    pin = block(cell, rf"\bpin\s*\(\s*\"?{first.output}\"?\s*\)", f"pin {first.output} of {first.cell}")
-    timings = [group_body(pin, header.end(), "timing group") for header in re.finditer(r"\btiming\s*\(\s*\)\s*\{", pin)]
-    timings = [timing for timing in timings if attribute(timing, "related_pin", "a timing group") == first.input]
-    if len(timings) != 1:
-        raise PathError(f"Liberty {path} has {len(timings)} timing groups from {first.input} on {first.cell} pin {first.output}, not 1")
-    where = f"{first.cell} {first.input} to {first.output}"
-    tables = {edge: delay_table(timings[0], f"cell_{edge}", where) for edge in EDGES}
-    loaded = block(library, rf"\bcell\s*\(\s*\"?{second.cell}\"?\s*\)", f"cell {second.cell} in Liberty {path}")
-    loaded = block(loaded, rf"\bpin\s*\(\s*\"?{second.input}\"?\s*\)", f"pin {second.input} of {second.cell}")
-    capacitance = {edge: numbers(attribute(loaded, f"{edge}_capacitance", f"pin {second.input} of {second.cell}"),
-                                 f"{edge}_capacitance")[0] for edge in EDGES}
-    return {"time": TIME_UNITS[time_unit], "load": LOAD_UNITS[load_unit.group(1).lower()], "tables": tables,
-            "capacitance": capacitance}
+    templates = {group.names[0]: group for group in library.children("lu_table_template") if len(group.names) == 1}
+
+    def pin_of(stage, pin):
+        cell = only([group for group in library.children("cell") if group.names == [stage.cell]], f"cells {stage.cell} in {where}")
+        return only([group for group in cell.children("pin") if group.names == [pin]], f"pins {pin} of {stage.cell}")
+
+    what = f"{first.cell} {first.input} to {first.output}"
+    timing = only([group for group in pin_of(first, first.output).children("timing")
+                   if simple(group, "related_pin", what) == first.input], f"timing groups of {what} in {where}")
+    tables = {}
+    for edge in EDGES:
+        table = read_table(only(timing.children(f"cell_{edge}"), f"cell_{edge} tables of {what}"), templates, what)
+        tables[edge] = (table.slews, table.loads, table.values)
+    loaded = pin_of(second, second.input)
+    capacitance = {edge: numeric(loaded, f"{edge}_capacitance", f"pin {second.input} of {second.cell}") for edge in EDGES}
+    return {"time": TIME_UNITS[time_unit], "load": LOAD_UNITS[load_unit[1]], "tables": tables, "capacitance": capacitance}
 
 
 def first_stage_lookup(liberty, edge):

@@ -37,13 +37,13 @@ def test_the_fitted_tau_lies_within_the_band_of_the_hand_estimate(tt):
 
 
 @MEASURED
-def test_the_earlier_request_wins_far_from_balance_and_g2_wins_at_1_ps_with_r1_first(tt):
-    for separation, winner in ((1e-9, "G1"), (100e-12, "G1"), (10e-12, "G1"), (1e-12, "G2"), (-1e-12, "G2"),
+def test_the_earlier_request_wins_at_every_separation_of_the_table(tt):
+    for separation, winner in ((1e-9, "G1"), (100e-12, "G1"), (10e-12, "G1"), (1e-12, "G1"), (-1e-12, "G2"),
                                (-10e-12, "G2"), (-100e-12, "G2"), (-1e-9, "G2")):
         found = trial(tt, separation)
         print(f"{separation * 1e12:g} ps: {found.winner} after {found.delay * 1e9:.4f} ns")
         assert found.winner == winner
-    assert 1e-12 < tt.balance < 10e-12
+    assert 0 < tt.balance < 1e-12
     assert tt.bracket < 0.01e-15
 
 
@@ -53,7 +53,12 @@ def test_the_fit_follows_the_logarithm_on_both_sides(tt):
     for point in tt.fit.points:
         sides[point.winner].append(point)
     print({side: len(points) for side, points in sides.items()}, f"residual {tt.fit.residual * 1e12:.2f} ps rms")
-    assert len(sides["G1"]) == len(sides["G2"]) == len(mutex_tau.FIT_DISTANCES)
+
+    # Every fit distance on both sides, and on G1's side the table's 1 ps, which lies within 1 ps of a balance below 1 ps
+    for side, sign in (("G1", 1), ("G2", -1)):
+        distances = sorted(sign * (point.separation - tt.balance) for point in sides[side])
+        expected = sorted(mutex_tau.FIT_DISTANCES + ((1e-12 - tt.balance,) if side == "G1" else ()))
+        assert distances == pytest.approx(expected, rel=1e-6)
     assert tt.fit.largest < 3e-12
 
     # Waiting longest nearest the balance
@@ -96,7 +101,7 @@ def test_cells_in_one_transient_agree_with_the_trials(tt, tmp_path):
         found.append(mutex_tau.read_trial(path, separation, VDD))
     for cell in found:
         print(f"{cell.separation * 1e12:.6f} ps: {cell.winner} after {cell.delay * 1e9:.4f} ns")
-    assert [cell.winner for cell in found] == ["G2", "G1", "G2", "G1", "G2"]
+    assert [cell.winner for cell in found] == ["G2", "G1", "G1", "G1", "G2"]
     for cell in found[2:]:
         assert cell.delay == pytest.approx(trial(tt, cell.separation).delay, rel=0.01)
 

@@ -49,3 +49,21 @@ def test_inverter_output_contacts_share_a_column(tech):
     column = placement.columns[0]
     n, p = column["n"], column["p"]
     assert (n.left, p.left) == ("Y", "Y") or (n.right, p.right) == ("Y", "Y")
+
+
+# Diffusion breaks
+# Each break's contacts sit where the longer N gate needs them, so a break on the P side, whose
+# gates are shorter, must still leave Act.b's space between the two diffusions.
+def diffusion_gap(geometry, side):
+    first, second = sorted((left, right) for s, left, right, _ in geometry.diffusion if s == side)
+    return round(second[0] - first[1], 4)
+
+
+def test_a_break_on_either_side_leaves_exactly_the_activ_space(tech):
+    for case, side in (("p_break", "p"), ("n_break", "n")):
+        placement, geometry = placed(CASES / f"{case}.spice", tech)
+        gap = diffusion_gap(geometry, side)
+        print(f"{case}: joins {placement.joins}, pitch {placement.pitches}, {side} gap {gap} um")
+        assert placement.joins[0][side] == "break"
+        assert gap == tech.act_space
+    assert placed(CASES / "p_break.spice", tech)[0].joins == [{"n": "share", "p": "break"}]

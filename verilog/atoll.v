@@ -230,10 +230,10 @@ module atoll_mutex_1 (R1, R2, G1, G2);
   buf grant2_out (G2, grant2);
 
   specify
-    (R1 => G1) = (0.269009, 0.323648);
-    (R2 => G1) = 0.472575;  // R2 falling hands G1 the grant
-    (R1 => G2) = 0.476855;  // R1 falling hands G2 the grant
-    (R2 => G2) = (0.258572, 0.312382);
+    (R1 => G1) = (0.404281, 0.321395);
+    (R2 => G1) = 0.646119;  // R2 falling hands G1 the grant
+    (R1 => G2) = 0.638365;  // R1 falling hands G2 the grant
+    (R2 => G2) = (0.396315, 0.317988);
   endspecify
 endmodule
 `endcelldefine

@@ -51,6 +51,11 @@ def pitch_table(template):
         table[(side, "bare")] = t.uncontacted[side]
         end = length / 2 + t.cont_to_gate + t.cont + t.cont_in_act
         table[(side, "break")] = round(2 * end + t.act_space, 4)
+    # locate puts a diffusion end's contact where the longer gate needs it, so a break drawn on the
+    # side of the shorter gate needs more than the model's bound for that side
+    end = max(t.length.values()) / 2 + t.cont_to_gate + t.cont + t.cont_in_act
+    table["drawn_break"] = round(2 * end + t.act_space, 4)
+
     # Gates of neighbouring columns in the gap
     table["least"] = round(max(max(t.length.values()) + t.gate_space, t.pad_long + t.m1_space), 4)
     return table
@@ -264,7 +269,14 @@ def place(cell, template, time_limit=TIME_LIMIT):
             else:
                 joins[side] = None
         result.joins.append(joins)
-        result.pitches.append(round(solver.value(pitch_vars[c]) * UNIT, 4))
+        pitch = round(solver.value(pitch_vars[c]) * UNIT, 4)
+
+        # Widen a break to its drawn need
+        # The model keeps each side's own bound, because the drawn one changed the solver's path and
+        # left atoll_c2r_1, atoll_c2w_1 and atoll_c3_1 without a routing.
+        if "break" in joins.values():
+            pitch = max(pitch, table["drawn_break"])
+        result.pitches.append(pitch)
     return result
 
 

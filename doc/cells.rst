@@ -648,9 +648,10 @@ Mutex
 
 ``atoll_mutex_1`` grants one of two requests. G1 rises when R1 rises while G2 is low, and G2 when
 R2 rises while G1 is low. A grant falls with its own request, and if the other request is still
-high, the other grant then rises (the handover). Use it with four-phase clients: a client raises
-its request, waits for its grant, and lowers the request only after the grant. While both requests
-are high, the grant stays with the request that won.
+high, the other grant then rises (the handover). The other grant rises above half the supply only
+after the first has fallen below it, whatever the loads on the two grants. Use it with four-phase
+clients: a client raises its request, waits for its grant, and lowers the request only after the
+grant. While both requests are high, the grant stays with the request that won.
 
 Two NAND2 gates are cross-coupled onto N1 and N2. N1 is the NAND of R1 and N2, and N2 the NAND of
 R2 and N1, so the request that arrives first pulls its own node low and holds the other node high.
@@ -658,8 +659,14 @@ When both requests rise close together, both nodes start to fall and the pair ca
 middle of the supply before it decides. A filter of two transistors drives each grant. G1's PMOS
 has its gate on N1 and its source on N2, so it conducts only when N2 lies above N1 by more than a
 PMOS threshold, and G1's NMOS, gated by N1, holds G1 low while N1 is high or undecided. Neither grant
-therefore rises while N1 and N2 are close, however long the pair takes. The cell is 14 sites wide
-(6.72 um, 33.87 um²).
+therefore rises while N1 and N2 are close, however long the pair takes.
+
+An interlock orders the handover. G1's pull-up passes through a PMOS gated by G2, and an NMOS gated
+by G2 pulls G1 low, so G1's output stage is a NOR of N1 and G2, and G2's a NOR of N2 and G1. When
+R1 falls while R2 waits, N1 rises and discharges G1, and one NAND delay later N2 falls and turns on
+G2's filter. Without the interlock G2 would then rise at once, and a heavily loaded G1 would still
+be high. With it, G2 waits until G1 has fallen, and the order of the two grants no longer rests on
+the NAND delay. The cell is 18 sites wide (8.64 um, 43.55 um²).
 
 .. list-table::
    :header-rows: 1
@@ -684,17 +691,39 @@ therefore rises while N1 and N2 are close, however long the pair takes. The cell
      - with its source at VSS its whole transconductance drives the pair apart, which sets the
        time constant of the resolution
    * - XMPF1, XMPF2
-     - filter PMOS, gate on its own node, source on the other node, drain on the grant
+     - filter PMOS, gate on its own node, source on the other node
      - 1.50/0.50
      - the widest P diffusion, because it charges the grant's load from the winning side's node
+   * - XMPI1, XMPI2
+     - interlock PMOS, in series with the filter PMOS and next to the grant, gated by the other grant
+     - 1.50/0.50
+     - the widest P diffusion, so that the series pair still charges the grant's load; next to the
+       grant, because in a handover the other grant changes last
    * - XMNF1, XMNF2
      - filter NMOS, gated by its own node, from the grant to VSS
+     - 1.00/0.60
+     - the widest N diffusion, because it discharges the releasing grant, which the other grant
+       waits for
+   * - XMNI1, XMNI2
+     - interlock NMOS, gated by the other grant, from the grant to VSS
      - 0.50/0.60
-     - the narrowest width that holds the grant low while its node is high or undecided
+     - holds the grant low while the other grant is high; wider devices lowered the level at which
+       the waiting grant rises and only slowed the handover
 
-At 0.2 ns input slew and 15 fF the typical Liberty gives a grant 379 ps after R1 (368 ps after R2)
-and its fall 418 ps after R1 falls. A handover takes 588 ps from the falling request to the other
-grant. At ss the same figures are 582, 563, 616 and 891 ps.
+At 0.2 ns input slew and 15 fF the typical Liberty gives a grant 571 ps after R1 (563 ps after R2)
+and its fall 373 ps after R1 falls. A handover takes 813 ps from the falling request to the other
+grant. At ss the same figures are 881, 869, 550 and 1,227 ps. The interlock costs time: before it,
+the same four figures at tt were 379, 368, 418 and 588 ps.
+
+The Liberty's handover arcs are timed with the releasing grant unloaded, because the characteriser
+loads only the grant that an arc times. The receiving grant waits for the releasing one, so the
+handover grows with the releasing grant's load, which no Liberty table of the receiving grant can
+hold. On the handover bench below, with 1 fF on the receiving grant at tt, R1's fall raises G2
+567 ps later with 1 fF on G1, 597 ps with 15 fF, 703 ps with 40 fF and 881 ps with 0.1 pF, where
+the Liberty gives 565 ps. At ss the same loads give 850, 900, 1,044 and 1,050 ps. When you time a
+handover whose releasing grant drives more than a few femtofarads, add this difference to the
+Liberty's figure. These figures are from ``signoff sim signoff/atoll.toml mutex_handover --corner tt
+--at releasing=1f,15f,40f,100f`` (and ``--corner ss``) at commit ff36381.
 
 Mutex bench
 -----------
@@ -710,8 +739,7 @@ solver let the step grow through the metastable wait and granted 55 ps early, an
 grant lies within 1.7 ps of a run at 5 ps.
 
 The limits are those of ``mutex_exclusive``, ``mutex_clean`` and ``mutex_resolves`` and their
-sampled rows. The table gives the figures of ``signoff sim signoff/atoll.toml mutex`` at
-commit 925f873.
+sampled rows. The table gives the figures of ``signoff run signoff/atoll.toml`` at commit ff36381.
 
 .. list-table::
    :header-rows: 1
@@ -723,37 +751,116 @@ commit 925f873.
      - ``resolve_ns``
    * - tt, 3.3 V, 25 C
      - 0
-     - 0.0044
-     - 0.676
+     - 0.0131
+     - 1.190
    * - ss, 3.0 V, 125 C
      - 0
-     - 0.0038
-     - 1.042
+     - 0.0125
+     - 1.988
    * - ff, 3.6 V, -40 C
      - 0
-     - 0.0049
-     - 0.469
+     - 0.0130
+     - 0.789
    * - sf, 3.0 V, 25 C
      - 0
-     - 0.0042
-     - 0.714
+     - 0.0140
+     - 1.272
    * - fs, 3.0 V, 25 C
      - 0
-     - 0.0044
-     - 0.770
+     - 0.0118
+     - 1.370
 
 Over 100 mismatch samples at tt no sample granted both requests, every sample resolved, the
-losing grant rose to between 0.0040 and 0.0052 of VDD, and ``resolve_ns`` lay between 0.645 and
-0.779 ns. A run of the bench took 0.66 s of ngspice analysis time on average and at most 1.60 s,
+losing grant rose to between 0.0115 and 0.0138 of VDD, and ``resolve_ns`` lay between 1.023 and
+1.453 ns. A run of the bench took 0.35 s of ngspice analysis time on average and at most 0.49 s,
 with eight runs at a time on the machine's eight cores. signoff's arcs check does not simulate the
 mutex's R1 to G1 rise or its energies (it notes them), so ``tests/test_mutex_views.py`` drives R1
-alone in a deck of its own and finds the grant 379.0 ps after R1 and 70.23 fJ of internal energy at
-0.2 ns and 15 fF, against 379.2 ps and 70.22 fJ in the typical Liberty.
+alone in a deck of its own and finds the grant 570.6 ps after R1 and 120.50 fJ of internal energy
+at 0.2 ns and 15 fF, against 570.7 ps and 120.47 fJ in the typical Liberty.
 
-The longest wait is that of the 1 ps cases, and in both of them G2 wins. The cell is not exactly
-symmetric, and the section below finds its balance point with R1 first by 7.57 ps. Requests closer
-than that are granted to R2, so for requests that arrive within a few picoseconds of each other the
+The longest wait is that of the case with R1 first by 1 ps, where G1 wins. The cell is not exactly
+symmetric, and the section below finds its balance point with R1 first by 0.54 ps. Requests closer
+than that are granted to R2, so for requests that arrive within half a picosecond of each other the
 cell favours R2. That is a matter of fairness and not of correctness: exactly one grant rises.
+
+Handover bench
+--------------
+
+The bench ``benches/mutex_handover.sp`` runs on the extracted cell and hands the grant over. In
+each of its four cells the first request rises at 2 ns and the other at 4 ns, the first falls at
+6 ns while the other still waits, and the other falls at 12 ns, each a straight ramp of 0.2 ns
+(20 % to 80 %). Two cells hand the grant from R1 to R2 and two from R2 to R1. In one cell of each
+direction the releasing grant carries 0.1 pF, the Liberty's ``max_capacitance``, and the receiving
+grant 1 fF, the smallest table load, and in the other both grants carry 15 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Figure
+     - Meaning
+   * - ``both_granted``
+     - 1 if both grants of any cell are above half the supply at once
+   * - ``overlap_ns``
+     - the longest time from the receiving grant's rise through half the supply to the releasing
+       grant's fall through it, 0 when the receiving grant rises later
+   * - ``receiver_peak``
+     - the receiving grant's highest level, over VDD, while the releasing grant is above half the
+       supply
+   * - ``handover_ns``
+     - the longest time from the falling request to the receiving grant, each at half the supply
+
+The limit is that of ``mutex_handover_exclusive``. The table gives the figures of ``signoff run
+signoff/atoll.toml`` at commit ff36381, with the time by which the receiving grant's rise follows
+the releasing grant's fall, each through half the supply, in the cells of each load case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 14 14 20 20
+
+   * - Corner
+     - ``both_granted``
+     - ``receiver_peak`` (of VDD)
+     - ``handover_ns``
+     - Rise after fall, 0.1 pF against 1 fF
+     - Rise after fall, 15 fF on both
+   * - tt, 3.3 V, 25 C
+     - 0
+     - 0.0053
+     - 0.890
+     - 261 to 269 ps
+     - 472 to 479 ps
+   * - ss, 3.0 V, 125 C
+     - 0
+     - 0.0063
+     - 1.304
+     - 473 to 484 ps
+     - 744 to 755 ps
+   * - ff, 3.6 V, -40 C
+     - 0
+     - 0.0054
+     - 0.711
+     - 187 to 192 ps
+     - 322 to 327 ps
+   * - sf, 3.0 V, 25 C
+     - 0
+     - 0.0058
+     - 0.944
+     - 266 to 275 ps
+     - 487 to 495 ps
+   * - fs, 3.0 V, 25 C
+     - 0
+     - 0.0045
+     - 0.982
+     - 307 to 316 ps
+     - 563 to 571 ps
+
+``overlap_ns`` is 0 at every corner. Over 100 mismatch samples at tt (``signoff sim
+signoff/atoll.toml mutex_handover --samples 100`` at commit ff36381) no sample granted both, and the
+receiving grant rose at least 256 ps after the releasing grant fell with 0.1 pF against 1 fF, and at
+least 465 ps after it with 15 fF on both. With every load of the bench at 1 fF or 0.1 pF in all
+eight combinations (``signoff sim signoff/atoll.toml mutex_handover --at releasing=1f,100f --at
+receiving=1f,100f --at even=1f,100f`` at commit ff36381), no cell granted both at any corner.
 
 .. include:: mutex_tau.rst
 

@@ -56,7 +56,8 @@ extracted cells hold only thick-oxide transistors and plain resistors and capaci
 corner libraries that signoff loads (resistor, capacitor, bipolar and diode) add nothing to them,
 and loading them took about a quarter of a second of every ngspice run. A cell that used a device
 of another library would stop ngspice with an unknown subcircuit, and a test checks that it does.
-The input is driven by an ideal straight ramp, and each output is loaded by a capacitor.
+The input is driven by an ideal straight ramp, and the output that an arc times is loaded by a
+capacitor. The mutex's other grant carries no load.
 
 .. list-table::
    :header-rows: 1
@@ -263,7 +264,10 @@ A to Q rises when ``B & C`` and falls when ``!B & !C``, and the same from B and 
 The mutex ``atoll_mutex_1`` has two outputs, with a ``statetable`` of two internal nodes, I1 and I2,
 that G1 and G2 follow. R1 to G1 rises and falls when ``!R2``, and falls when ``R2`` too, where R1's
 fall hands the grant over. The handover itself is the arc from R1 to G2, a rise when ``R2``, negative
-unate, and the same holds with 1 and 2 exchanged. Requests that rise together from idle have no
+unate, and the same holds with 1 and 2 exchanged. The receiving grant waits until the releasing
+grant has fallen below half the supply, so the handover grows with the releasing grant's load, which
+the arc's tables, timed with that grant unloaded, do not hold. The cell guide gives the handover at
+several releasing loads. Requests that rise together from idle have no
 arc and no row of the table that decides them: that is the mutex bench's case. The characteriser
 starts each mutex state from a ``.nodeset`` on N1 and N2 and checks that N2 ends at the grant's
 level. signoff's logic check runs on a sequence of vectors that raises one request at a time.

@@ -408,6 +408,13 @@ budget. Its findings are numbered on from the second round.
        four rounds' records and no cell is widened for it.
      - Covered: ``inv_fo4_wiring`` is measured and printed at every run and stays in
        ``signoff/pending`` with its reason.
+   * - 22
+     - Handover grants both
+     - 0.1 pF on the releasing grant, 1 fF on the receiving: both above half the supply for up to
+       0.77 ns.
+     - high
+     - Grant stages interlocked, each a NOR with the other grant.
+     - Covered: ``mutex_handover_exclusive``, every corner.
 
 The third round found the disable current crossing 10 % of its enabled value once at every slew it
 tried. The project's characterisation found one case where it does not. On the extracted

@@ -20,8 +20,11 @@ extracted netlist (devices and Magic's wiring capacitors) in ngspice at tt (3.3 
 requests are those of the mutex bench, straight ramps of 0.2 ns from 20 % to 80 %, and each grant
 carries 15 fF. The separation is R2's half-supply time less R1's, so a positive separation has R1
 first. The delay is taken from the first request's half-supply crossing to the winning grant's.
-Both requests stay high, and a trial fails when its grants have not reached their rails 3 ns after
-the later request, or when both grants cross half the supply.
+Both requests stay high, and a trial fails when its grants have not reached their rails 4 ns after
+the later request, or when both grants cross half the supply. The grant that wins a trial near the
+balance point still takes more than 3 ns after the later request to come within a tenth of the
+supply of its rail, because its current flows from the other node through the filter and interlock
+PMOS in series.
 
 Every trial is a transient of its own with one cell. A deck holds several trials, each with its
 requests set anew, so that the models are loaded once a run. Cells that share one transient share
@@ -29,8 +32,8 @@ its time steps, and at the characteriser's solver tolerances that moved the bala
 5 fs from one deck to the next. The study therefore also uses tighter tolerances than the
 characteriser (reltol 1e-5, trtol 1, steps of at most 20 ps).
 
-The figures below are from the command at commit 925f873. It made 12 runs of the delay deck with
-58 trials and one run for the hand estimate, in 28.4 s of CPU on a shared machine. Only tt was run.
+The figures below are from the command at commit ff36381. It made 11 runs of the delay deck with
+55 trials and one run for the hand estimate, in 17.0 s of CPU on a shared machine. Only tt was run.
 
 .. list-table::
    :header-rows: 1
@@ -43,70 +46,71 @@ The figures below are from the command at commit 925f873. It made 12 runs of the
    * - -1 ns
      - R2
      - G2
-     - 0.3674
+     - 0.5625
    * - -300 ps
      - R2
      - G2
-     - 0.3830
+     - 0.6136
    * - -100 ps
      - R2
      - G2
-     - 0.4776
+     - 0.7281
    * - -30 ps
      - R2
      - G2
-     - 0.5504
+     - 0.8242
    * - -10 ps
      - R2
      - G2
-     - 0.6041
+     - 0.9120
    * - -3 ps
      - R2
      - G2
-     - 0.6412
+     - 1.0074
    * - -1 ps
      - R2
      - G2
-     - 0.6568
+     - 1.0826
    * - 1 ps
      - R1
-     - G2
-     - 0.6777
+     - G1
+     - 1.1951
    * - 3 ps
      - R1
-     - G2
-     - 0.7072
+     - G1
+     - 1.0419
    * - 10 ps
      - R1
      - G1
-     - 0.7606
+     - 0.9241
    * - 30 ps
      - R1
      - G1
-     - 0.5951
+     - 0.8320
    * - 100 ps
      - R1
      - G1
-     - 0.4999
+     - 0.7374
    * - 300 ps
      - R1
      - G1
-     - 0.3991
+     - 0.6239
    * - 1 ns
      - R1
      - G1
-     - 0.3789
+     - 0.5705
 
 Balance point
 ~~~~~~~~~~~~~
 
-The drawn cell is not exactly symmetric. Its wiring puts 2.23 fF from N1 to other nets and 1.43 fF
-from N2, and R1 couples 0.27 fF onto N1 where R2 couples 0.19 fF onto N2. Both slow N1's fall against
-N2's, so G2 wins from equal requests, and it still wins with R1 first by 1 ps and by 3 ps.
+The drawn cell is nearly symmetric. Its wiring puts 1.79 fF from N1 to other nets and 1.73 fF from
+N2, and R1 couples 0.18 fF onto N1 as R2 does onto N2. G2 wins from equal requests, so the balance
+point lies on the side of R1 first, but every separation of the table, 1 ps included, goes to the
+request that arrives first.
 
-The balance point is found by bisection, from the table's last separation that G2 wins (3 ps) and
-first that G1 wins (10 ps). Each run tries the three separations that split the bracket into
-quarters, so that it takes two bisection steps. After 10 runs the bracket is 0.0067 fs wide.
+The balance point is found by bisection, from the table's last separation that G2 wins (-1 ps) and
+first that G1 wins (1 ps). Each run tries the three separations that split the bracket into
+quarters, so that it takes two bisection steps. After 10 runs the bracket is 0.0076 fs wide.
 
 .. list-table::
    :header-rows: 1
@@ -116,31 +120,32 @@ quarters, so that it takes two bisection steps. After 10 runs the bracket is 0.0
      - Balance point, R1 first by
      - tau
    * - reltol 1e-5, trtol 1, 20 ps steps (the command)
-     - 7.566396 ps
-     - 79.62 ps
+     - 0.542103 ps
+     - 92.49 ps
    * - reltol 1e-4, trtol 0.25, 20 ps steps
-     - 7.565715 ps
-     - 79.27 ps
+     - 0.542080 ps
+     - 92.40 ps
    * - reltol 1e-5, trtol 0.25, 10 ps steps
-     - 7.566670 ps
-     - 79.63 ps
+     - 0.542110 ps
+     - 92.56 ps
    * - reltol 1e-6, trtol 0.25, 5 ps steps
-     - 7.566790 ps
-     - 79.72 ps
+     - 0.542118 ps
+     - 92.60 ps
 
-The last three rows are from runs of a copy of the study with its solver settings changed, made
-before commit 925f873 with the same delay deck, bisection and fit. The command does not make them.
-The bracket is far narrower than the solver's own error. The command's balance point lies 0.39 fs
-below that of the tightest run, so you should take it as 7.5664 ps, good to about 0.4 fs. The error
-moves the balance point of the whole run, and the trials near it move with it, so the command's tau
-lies within 0.2 % of the tightest run's.
+The last three rows are from runs of a copy of the study with its solver settings changed, made at
+commit ff36381 with the same delay deck, bisection and fit. The command does not make them. The
+bracket is narrower than the solver's own error. The command's balance point lies 0.015 fs below
+that of the tightest run, so you should take it as 0.5421 ps, good to about 0.02 fs. The error moves
+the balance point of the whole run, and the trials near it move with it, so the command's tau lies
+within 0.2 % of the tightest run's.
 
 Time constant
 ~~~~~~~~~~~~~
 
 tau is fitted over 14 trials, 7 on each side of the balance point, at distances of 1 fs to 1 ps from
-it, half a decade apart. A single line through both sides gives tau = 79.62 ps and a delay of
-0.8286 ns at 1 ps from the balance point, with a residual of 0.48 ps rms and 1.24 ps at most.
+it, half a decade apart, and over the table's trial at 1 ps with R1 first, which lies 0.458 ps from
+it. A single line through both sides gives tau = 92.49 ps and a delay of 1.1225 ns at 1 ps from the
+balance point, with a residual of 0.42 ps rms and 1.01 ps at most.
 
 .. list-table::
    :header-rows: 1
@@ -150,34 +155,34 @@ it, half a decade apart. A single line through both sides gives tau = 79.62 ps a
      - Below it, G2 wins (ns)
      - Above it, G1 wins (ns)
    * - 1 fs
-     - 1.3786
-     - 1.3792
+     - 1.7617
+     - 1.7614
    * - 3.16 fs
-     - 1.2868
-     - 1.2873
+     - 1.6549
+     - 1.6551
    * - 10 fs
-     - 1.1949
-     - 1.1954
+     - 1.5481
+     - 1.5486
    * - 31.6 fs
-     - 1.1031
-     - 1.1036
+     - 1.4415
+     - 1.4420
    * - 100 fs
-     - 1.0113
-     - 1.0119
+     - 1.3348
+     - 1.3355
    * - 316 fs
-     - 0.9198
-     - 0.9206
+     - 1.2283
+     - 1.2292
    * - 1 ps
-     - 0.8284
-     - 0.8299
+     - 1.1222
+     - 1.1235
 
 These points are the ones where the wait of the metastable pair dominates the delay. Each delay
-exceeds that of well-separated requests (0.37 to 0.38 ns at 1 ns) by 0.45 to 1.0 ns. Nearer than
+exceeds that of well-separated requests (0.56 to 0.57 ns at 1 ns) by 0.55 to 1.2 ns. Nearer than
 1 fs, the bracket of the balance point grows past a few tenths of a percent of the distance. The
-table's trials still lie within 3 ps of the line up to about 10 ps from the balance point, but from
-there on the delay falls more slowly than the logarithm. At 30 ps with R1 first (22 ps from the
-balance point) it lies 14 ps above the line, and at 100 ps 32 ps above it. The window ends at 1 ps
-to keep a margin of ten.
+table's trials still lie within 3 ps of the line up to about 3 ps from the balance point, but from
+there on the delay falls more slowly than the logarithm. At 10 ps with R1 first (9.5 ps from the
+balance point) it lies 9 ps above the line, at 30 ps 22 ps above it and at 100 ps 40 ps above it.
+The window ends at 1 ps to keep a margin of ten.
 
 Hand estimate
 ~~~~~~~~~~~~~
@@ -196,12 +201,12 @@ one node. The real parts of the probe currents give gm and gds, and the imaginar
    * - Figure
      - N1
      - N2
-   * - Capacitance to every other node, N2 and N1 held
-     - 13.49 fF
-     - 12.70 fF
+   * - Capacitance to nodes other than the pair
+     - 10.79 fF
+     - 10.72 fF
    * - Capacitance between N1 and N2
-     - 3.65 fF
-     - 3.65 fF
+     - 4.27 fF
+     - 4.27 fF
    * - gm, from the other node
      - 210.5 uS
      - 210.5 uS
@@ -209,11 +214,11 @@ one node. The real parts of the probe currents give gm and gds, and the imaginar
      - 6.5 uS
      - 6.5 uS
 
-As N1 and N2 move apart, the capacitance between them counts twice, so C is the mean of 13.49 and
-12.70 fF plus 2 x 3.65 fF, which is 16.74 fF. Of this, 3.44 fF is the extracted wiring (the
-capacitors of the netlist, summed the same way), and the rest is the devices. This gives
-tau = 16.74 fF / 204.0 uS = 82.06 ps. The fitted tau, 79.62 ps, is 0.970 of the estimate. The
-command fails when the two differ by more than a factor of 1.15.
+As N1 and N2 move apart, the capacitance between them counts twice, so C is the mean of 10.79 and
+10.72 fF plus 2 x 4.27 fF, which is 19.29 fF. Of this, 4.60 fF is the extracted wiring (the
+capacitors of the netlist, summed the same way), and the rest is the devices. This gives tau = 19.29 fF / 204.0 uS = 94.55 ps. The fitted
+tau, 92.49 ps, is 0.978 of the estimate. The command fails when the two differ by more than a factor
+of 1.15.
 
 The tests (``tests/test_mutex_tau.py``) run the study once at tt, hold the fitted tau to that band,
 and simulate five cells in one transient as a second simulation. There, cells 50 fs either side of

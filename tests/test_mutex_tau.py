@@ -264,8 +264,9 @@ NETLIST = "\n".join([".subckt atoll_mutex_1 R1 R2 G1 G2 VDD VSS", "X0 VSS n2 n1s
                      ".ends atoll_mutex_1", ""])
 
 
-# Hand calculation: C = 13.49 fF at N1 and 12.70 fF at N2 from the imaginary parts at 10 MHz, plus
-# twice the 3.646 fF between them, is 16.74 fF; gm - gds = 210.5 - 6.5 = 204.0 uS; tau = 82.06 ps.
+# Hand calculation: the imaginary parts at 10 MHz give 13.49 fF at N1 and 12.70 fF at N2 with the
+# other node held, each of which holds the 3.646 fF between them once, so C = 13.095 + 3.646 =
+# 16.74 fF; gm - gds = 210.5 - 6.5 = 204.0 uS; tau = 82.06 ps.
 def test_the_pair_reads_its_admittances():
     pair = mutex_tau.read_pair(PRINTED, NETLIST)
     assert pair.level == pytest.approx(1.3656, rel=1e-4)

@@ -22,7 +22,7 @@ Cell names begin with `atoll_`. Every cell also has the supply pins VDD and VSS.
 | `atoll_c2w_1` | A, B, Q | Q = C(A, B) with a weak keeper | second release, drawn and characterised |
 | `atoll_ac2_1` | A, B, Q | Q rises when A and B are 1 and falls when A is 0 | second release, drawn and characterised |
 | `atoll_c3_1` | A, B, C, Q | Q = C(A, B, C) with a gated keeper | second release, drawn and characterised |
-| `atoll_mutex_1` | R1, R2, G1, G2 | mutual exclusion with a metastability filter | second release, drawn and characterised |
+| `atoll_mutex_1` | R1, R2, G1, G2 | mutual exclusion with a metastability filter and interlocked grants | second release, drawn and characterised |
 | `atoll_lctrl_1` | Rin, Ain, Rout, Aout, Lt, RESET_B | four-phase latch controller with reset | second release |
 
 A ring of C-elements starts in a known state only if every stage is reset. Every stage of a ring is an `atoll_c2r_1`, with all RESET_B pins on one reset. A stage that must start at 1 is an `atoll_c2r_1` with an inverter on each input and on its output, which keeps its function C(A, B) and gives 1 during reset. An `atoll_c2_1` or `atoll_c2w_1` may only join stages whose outputs are equal while RESET_B is low. The ring of the test block follows this rule, `doc/cells.rst` explains it, and `doc/block.rst` shows the ring.

@@ -95,13 +95,13 @@ def test_smallest_ring_size_is_accepted(tmp_path, capsys):
 # the cells overfill, so that the run stops at the utilisation check after accepting them.
 BAD = [
     ({"tap_distance": "20.01"}, "setting tap_distance is 20.01, outside 1 to 20.0"),
-    ({"tap_distance": "20", "placement_density": "0.50"}, "utilisation 0.589 is above placement_density 0.50"),
+    ({"tap_distance": "20", "placement_density": "0.50"}, "utilisation 0.592 is above placement_density 0.50"),
     ({"core_rows": "5"}, "setting core_rows is 5, outside 6 to 1000"),
     ({"core_rows": "6", "placement_density": "0.50"}, "is above placement_density 0.50"),
     ({"core_sites": "wide"}, "setting core_sites is 'wide', not an integer"),
     ({"core_sites": "230.5"}, "setting core_sites is '230.5', not an integer"),
     ({"placement_density": "1.01"}, "setting placement_density is 1.01, outside 0.1 to 1.0"),
-    ({"placement_density": "0.57"}, "utilisation 0.589 is above placement_density 0.57"),
+    ({"placement_density": "0.57"}, "utilisation 0.592 is above placement_density 0.57"),
     ({"route_iterations": "0"}, "setting route_iterations is 0, outside 1 to 200"),
     ({"tap_distance": None}, "setting tap_distance is missing"),
 ]

@@ -37,13 +37,14 @@ def test_the_fitted_tau_lies_within_the_band_of_the_hand_estimate(tt):
 
 
 @MEASURED
-def test_the_earlier_request_wins_at_every_separation_of_the_table(tt):
-    for separation, winner in ((1e-9, "G1"), (100e-12, "G1"), (10e-12, "G1"), (1e-12, "G1"), (-1e-12, "G2"),
+def test_the_earlier_request_wins_far_from_balance_and_each_side_of_it_wins_its_own_grant(tt):
+    for separation, winner in ((1e-9, "G1"), (100e-12, "G1"), (10e-12, "G1"), (-1e-12, "G2"),
                                (-10e-12, "G2"), (-100e-12, "G2"), (-1e-9, "G2")):
         found = trial(tt, separation)
         print(f"{separation * 1e12:g} ps: {found.winner} after {found.delay * 1e9:.4f} ns")
         assert found.winner == winner
-    assert 0 < tt.balance < 1e-12
+    assert all(found.winner == ("G1" if found.separation > tt.balance else "G2") for found in tt.table)
+    assert 0 < tt.balance < 10e-12
     assert tt.bracket < 0.01e-15
 
 
@@ -54,10 +55,12 @@ def test_the_fit_follows_the_logarithm_on_both_sides(tt):
         sides[point.winner].append(point)
     print({side: len(points) for side, points in sides.items()}, f"residual {tt.fit.residual * 1e12:.2f} ps rms")
 
-    # Every fit distance on both sides, and on G1's side the table's 1 ps, which lies within 1 ps of a balance below 1 ps
+    # Every fit distance on both sides, and each separation of the table that lies inside the window
+    table = [separation - tt.balance for separation in mutex_tau.TABLE
+             if mutex_tau.FIT_NEAREST <= abs(separation - tt.balance) <= mutex_tau.FIT_FARTHEST]
     for side, sign in (("G1", 1), ("G2", -1)):
         distances = sorted(sign * (point.separation - tt.balance) for point in sides[side])
-        expected = sorted(mutex_tau.FIT_DISTANCES + ((1e-12 - tt.balance,) if side == "G1" else ()))
+        expected = sorted(mutex_tau.FIT_DISTANCES + tuple(sign * d for d in table if sign * d > 0))
         assert distances == pytest.approx(expected, rel=1e-6)
     assert tt.fit.largest < 3e-12
 
@@ -101,7 +104,8 @@ def test_cells_in_one_transient_agree_with_the_trials(tt, tmp_path):
         found.append(mutex_tau.read_trial(path, separation, VDD))
     for cell in found:
         print(f"{cell.separation * 1e12:.6f} ps: {cell.winner} after {cell.delay * 1e9:.4f} ns")
-    assert [cell.winner for cell in found] == ["G2", "G1", "G1", "G1", "G2"]
+    assert [cell.winner for cell in found] == ["G1" if separation > tt.balance else "G2" for separation in separations]
+    assert [cell.winner for cell in found][:2] == ["G2", "G1"]
     for cell in found[2:]:
         assert cell.delay == pytest.approx(trial(tt, cell.separation).delay, rel=0.01)
 
@@ -112,10 +116,10 @@ TAU = 80e-12
 AT_1_PS = 0.83e-9
 
 
-def made_up(balance_at, extra=()):
-    """Delays on the logarithm about the balance point, and far points that would bend any fit."""
+def made_up(balance_at, extra=(), g1_later=0.0):
+    """Delays on the logarithm about the balance point, G1's later by g1_later, and far points that would bend any fit."""
     trials = [Trial(balance_at + sign * distance, "G1" if sign > 0 else "G2",
-                    AT_1_PS - TAU * math.log(distance / 1e-12))
+                    AT_1_PS + (g1_later if sign > 0 else 0.0) - TAU * math.log(distance / 1e-12))
               for distance in mutex_tau.FIT_DISTANCES for sign in (-1, 1)]
     trials += [Trial(balance_at + sign * distance, "G1" if sign > 0 else "G2", 0.38e-9)
                for distance in (3e-12, 30e-12, 1e-9) for sign in (-1, 1)]
@@ -129,8 +133,17 @@ def test_the_fit_takes_the_slope_of_the_near_points_only(balance_at, reverse):
     found = mutex_tau.fit(trials, balance_at)
     assert len(found.points) == 2 * len(mutex_tau.FIT_DISTANCES)
     assert found.tau == pytest.approx(TAU, rel=1e-9)
-    assert found.intercept == pytest.approx(AT_1_PS, rel=1e-9)
+    assert found.intercepts == {"G1": pytest.approx(AT_1_PS, rel=1e-9), "G2": pytest.approx(AT_1_PS, rel=1e-9)}
     assert found.residual < 1e-15
+
+
+# One side's grant 20 ps later, either side: a single line through both would tilt and leave 10 ps
+@pytest.mark.parametrize("g1_later", [20e-12, -20e-12], ids=["g1_later", "g2_later"])
+def test_the_fit_gives_each_side_its_own_delay_and_one_slope(g1_later):
+    found = mutex_tau.fit(made_up(7.5657e-12, g1_later=g1_later), 7.5657e-12)
+    assert found.tau == pytest.approx(TAU, rel=1e-9)
+    assert found.intercepts["G1"] - found.intercepts["G2"] == pytest.approx(g1_later, rel=1e-6)
+    assert found.largest < 1e-15
 
 
 @pytest.mark.parametrize("offset, counted", [

@@ -67,3 +67,18 @@ def test_the_grant_energy_agrees_with_the_liberty(simulated):
     table = grant_rise_table("energy") * 1e-12
     print(f"Liberty {table * 1e15:.2f} fJ, second simulation {energy * 1e15:.2f} fJ")
     assert energy == pytest.approx(table, rel=0.05)
+
+
+# The grants drive the Liberty's largest table load within max_transition at every corner, the
+# slow one included, where the grant's pull-up is weakest
+@pytest.mark.parametrize("corner", ["tt_3p30V_25C", "ss_3p00V_125C", "ff_3p60V_m40C"])
+def test_both_grants_keep_a_max_capacitance_of_the_largest_table_load(corner):
+    lib = verilog.read_liberty(ROOT / f"lib/atoll_{corner}.lib")
+    cell = next(group for group in lib.children("cell") if group.names == ["atoll_mutex_1"])
+    for name in ("G1", "G2"):
+        pin = next(group for group in cell.children("pin") if group.names == [name])
+        found = pin.get("max_capacitance", f"{corner} {name}")
+        assert found is not None, f"{corner} {name} has no max_capacitance"
+        found = float(found)
+        print(f"{corner} {name}: max_capacitance {found:g} pF")
+        assert found == pytest.approx(characterise.LOADS[-1] * 1e12, abs=1e-9)

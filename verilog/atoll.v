@@ -230,10 +230,10 @@ module atoll_mutex_1 (R1, R2, G1, G2);
   buf grant2_out (G2, grant2);
 
   specify
-    (R1 => G1) = (0.404281, 0.321395);
-    (R2 => G1) = 0.646119;  // R2 falling hands G1 the grant
-    (R1 => G2) = 0.638365;  // R1 falling hands G2 the grant
-    (R2 => G2) = (0.396315, 0.317988);
+    (R1 => G1) = (0.411968, 0.36662);
+    (R2 => G1) = 0.646747;  // R2 falling hands G1 the grant
+    (R1 => G2) = 0.66668;  // R1 falling hands G2 the grant
+    (R2 => G2) = (0.43051, 0.375438);
   endspecify
 endmodule
 `endcelldefine

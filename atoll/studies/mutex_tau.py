@@ -81,7 +81,7 @@ class Trial:
 @dataclass
 class Fit:
     tau: float
-    intercept: float
+    intercepts: dict  # winner -> delay at FIT_UNIT from the balance point
     residual: float
     largest: float
     points: list
@@ -214,7 +214,10 @@ def balance(run, low, high, width=BALANCE_WIDTH):
 
 
 def fit(trials, balance_at, nearest=FIT_NEAREST, farthest=FIT_FARTHEST):
-    """tau, the slope of delay against -ln(distance from the balance), over the metastable points."""
+    """tau, the slope of delay against -ln(distance from the balance), over the metastable points.
+
+    The slope is common to both sides and each side has its own intercept, because the grant that
+    wins carries its own wiring and load once the pair has decided."""
     # Widen the window by a millionth, so that a distance of the grid that rounds off stays in
     chosen = [trial for trial in trials
               if nearest * (1 - WINDOW_SLACK) <= abs(trial.separation - balance_at) <= farthest * (1 + WINDOW_SLACK)]
@@ -228,9 +231,11 @@ def fit(trials, balance_at, nearest=FIT_NEAREST, farthest=FIT_FARTHEST):
                                 f"on the wrong side of the balance point")
     x = np.array([-math.log(abs(trial.separation - balance_at) / FIT_UNIT) for trial in chosen])
     y = np.array([trial.delay for trial in chosen])
-    slope, intercept = np.polyfit(x, y, 1)
-    left = y - (slope * x + intercept)
-    return Fit(float(slope), float(intercept), float(np.sqrt(np.mean(left ** 2))), float(np.abs(left).max()), chosen)
+    won = {side: np.array([trial.winner == side for trial in chosen], dtype=float) for side in ("G1", "G2")}
+    (slope, at_g1, at_g2), *_ = np.linalg.lstsq(np.column_stack([x, won["G1"], won["G2"]]), y, rcond=None)
+    left = y - (slope * x + at_g1 * won["G1"] + at_g2 * won["G2"])
+    return Fit(float(slope), {"G1": float(at_g1), "G2": float(at_g2)}, float(np.sqrt(np.mean(left ** 2))),
+               float(np.abs(left).max()), chosen)
 
 
 # Hand estimate
@@ -356,7 +361,8 @@ def report(result):
     fit_, pair = result.fit, result.pair
     lines += [f"balance point: R1 first by {result.balance * 1e12:.6f} ps, bracket {result.bracket * 1e15:.3g} fs",
               f"fit over {len(fit_.points)} points {FIT_NEAREST * 1e15:g} fs to {FIT_FARTHEST * 1e12:g} ps from the balance: "
-              f"tau {fit_.tau * 1e12:.2f} ps, delay {fit_.intercept * 1e9:.4f} ns at {FIT_UNIT * 1e12:g} ps, "
+              f"tau {fit_.tau * 1e12:.2f} ps, delay at {FIT_UNIT * 1e12:g} ps {fit_.intercepts['G2'] * 1e9:.4f} ns "
+              f"below it (G2) and {fit_.intercepts['G1'] * 1e9:.4f} ns above it (G1), "
               f"residual {fit_.residual * 1e12:.2f} ps rms, {fit_.largest * 1e12:.2f} ps largest",
               f"hand estimate at N1 = N2 = {pair.level:.3f} V: gm {pair.gm * 1e6:.1f} uS, gds {pair.gds * 1e6:.1f} uS, "
               f"C {pair.capacitance * 1e15:.2f} fF ({pair.wiring * 1e15:.2f} fF wiring), tau {pair.tau * 1e12:.2f} ps, "

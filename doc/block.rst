@@ -227,10 +227,10 @@ after RESET_B fell. The first layout of ``atoll_c3_1`` left pin C under a Metal2
 net, and the detailed router stopped with no access point for ``join_three/C`` (DRT-0073); the cell
 guide gives the change to its schematic that cleared it.
 With the mutex and its clients the netlist holds 169 instances, and the core is 250 sites wide.
-``make block JOBS=8`` at commit ff36381 placed 235 instances with taps and end cells at a
-utilisation of 0.589 and routed them with no violation. Neither antenna check found a violation;
-the closest ratio was 4.35 against 200, the cumulative Metal2 ratio of net ``RESET_B`` at
-``reset_root/A``. The ring simulation passed, and GRANT1 rose 12 times and GRANT2 11 times, never
+``make block JOBS=8`` at commit 43d5438 placed 235 instances with taps and end cells at a
+utilisation of 0.592 and routed them with no violation. Neither antenna check found a violation;
+the closest ratio was 3.69 against 200, the cumulative Metal2 ratio of net ``c7`` at
+``client_1/A``. The ring simulation passed, and GRANT1 rose 12 times and GRANT2 11 times, never
 together.
 
 ``make block JOBS=6`` at commit c27f142 found no antenna violation with either tool. Of the 1,010

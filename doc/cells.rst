@@ -656,17 +656,20 @@ grant. While both requests are high, the grant stays with the request that won.
 Two NAND2 gates are cross-coupled onto N1 and N2. N1 is the NAND of R1 and N2, and N2 the NAND of
 R2 and N1, so the request that arrives first pulls its own node low and holds the other node high.
 When both requests rise close together, both nodes start to fall and the pair can hang near the
-middle of the supply before it decides. A filter of two transistors drives each grant. G1's PMOS
-has its gate on N1 and its source on N2, so it conducts only when N2 lies above N1 by more than a
-PMOS threshold, and G1's NMOS, gated by N1, holds G1 low while N1 is high or undecided. Neither grant
-therefore rises while N1 and N2 are close, however long the pair takes.
+middle of the supply before it decides. A filter drives each grant. G1's filter PMOS has its gate
+on N1 and its source on N2, so it conducts only when N2 lies above N1 by more than a PMOS
+threshold, and G1's filter NMOS, gated by N1, holds G1 low while N1 is high or undecided. Neither
+grant therefore rises while N1 and N2 are close, however long the pair takes.
 
-An interlock orders the handover. G1's pull-up passes through a PMOS gated by G2, and an NMOS gated
-by G2 pulls G1 low, so G1's output stage is a NOR of N1 and G2, and G2's a NOR of N2 and G1. When
-R1 falls while R2 waits, N1 rises and discharges G1, and one NAND delay later N2 falls and turns on
-G2's filter. Without the interlock G2 would then rise at once, and a heavily loaded G1 would still
-be high. With it, G2 waits until G1 has fallen, and the order of the two grants no longer rests on
-the NAND delay. The cell is 18 sites wide (8.64 um, 43.55 um²).
+An interlock orders the handover. G1's pull-up passes through a PMOS gated by G2, next to G1, and
+an NMOS gated by G2 pulls G1 low, so G1's output stage is a NOR of N1 and G2, and G2's a NOR of N2
+and G1. When R1 falls while R2 waits, N1 rises and discharges G1, and one NAND delay later N2 falls
+and turns on G2's filter. G2 then still waits until G1 has fallen, so the order of the two grants
+does not rest on the NAND delay. A grant's pull-up current flows from VDD through a NAND2 PMOS, the
+filter PMOS and the interlock PMOS in series. Each filter and interlock PMOS is therefore drawn as
+two fingers of the template's widest P diffusion, and the NAND2 pull-ups are 1.50 um wide, so that
+a grant still drives the Liberty's 0.1 pF within ``max_transition`` at ss. The cell is 26 sites wide
+(12.48 um, 62.90 um²).
 
 .. list-table::
    :header-rows: 1
@@ -678,9 +681,8 @@ the NAND delay. The cell is 18 sites wide (8.64 um, 43.55 um²).
      - Reason
    * - XMP1R, XMP1X, XMP2R, XMP2X
      - NAND2 pull-ups, gated by R1 and N2 onto N1, and by R2 and N1 onto N2
-     - 1.00/0.50
-     - a single device against the two NMOS in series, so the gate switches near the middle of the
-       supply
+     - 1.50/0.50
+     - the widest P diffusion, because the winning side's node supplies the grant's pull-up current
    * - XMN1R, XMN2R
      - the request's NMOS, next to its node
      - 1.00/0.60
@@ -690,40 +692,41 @@ the NAND delay. The cell is 18 sites wide (8.64 um, 43.55 um²).
      - 1.00/0.60
      - with its source at VSS its whole transconductance drives the pair apart, which sets the
        time constant of the resolution
-   * - XMPF1, XMPF2
-     - filter PMOS, gate on its own node, source on the other node
+   * - XMPF1A, XMPF1B, XMPF2A, XMPF2B
+     - filter PMOS, two fingers a side, gate on its own node, source on the other node
      - 1.50/0.50
-     - the widest P diffusion, because it charges the grant's load from the winning side's node
-   * - XMPI1, XMPI2
-     - interlock PMOS, in series with the filter PMOS and next to the grant, gated by the other grant
+     - two fingers of the widest P diffusion, so that the three PMOS in series still drive 0.1 pF
+   * - XMPI1A, XMPI1B, XMPI2A, XMPI2B
+     - interlock PMOS, two fingers a side, in series with the filter PMOS and next to the grant,
+       gated by the other grant
      - 1.50/0.50
-     - the widest P diffusion, so that the series pair still charges the grant's load; next to the
-       grant, because in a handover the other grant changes last
-   * - XMNF1, XMNF2
-     - filter NMOS, gated by its own node, from the grant to VSS
-     - 1.00/0.60
-     - the widest N diffusion, because it discharges the releasing grant, which the other grant
-       waits for
+     - as the filter PMOS; next to the grant, because in a handover the other grant changes last
+   * - XMNF1A, XMNF1B, XMNF2A, XMNF2B
+     - filter NMOS, two fingers a side, gated by its own node, from the grant to VSS
+     - 0.50/0.60
+     - 1.00 um a side, which discharges the releasing grant that the other grant waits for, drawn
+       as two fingers so that each can share a gate column with a P device gated by the same node
    * - XMNI1, XMNI2
      - interlock NMOS, gated by the other grant, from the grant to VSS
      - 0.50/0.60
-     - holds the grant low while the other grant is high; wider devices lowered the level at which
-       the waiting grant rises and only slowed the handover
+     - holds the grant low while the other grant is high, and sets the level of the other grant
+       at which the waiting grant rises well below half the supply
 
-At 0.2 ns input slew and 15 fF the typical Liberty gives a grant 571 ps after R1 (563 ps after R2)
-and its fall 373 ps after R1 falls. A handover takes 813 ps from the falling request to the other
-grant. At ss the same figures are 881, 869, 550 and 1,227 ps. The interlock costs time: before it,
-the same four figures at tt were 379, 368, 418 and 588 ps.
+At 0.2 ns input slew and 15 fF the typical Liberty gives a grant 508 ps after R1 (527 ps after R2)
+and its fall 413 ps after R1 falls. A handover takes 772 ps from the falling R1 to G2 (751 ps from
+R2 to G1). At ss the same figures are 777, 807, 609, 1,145 and 1,117 ps. At 2.5 ns input slew and
+0.1 pF the ss Liberty gives a grant's rise 2.14 to 2.16 ns (20 % to 80 %), within its 2.5 ns
+``max_transition``.
 
 The Liberty's handover arcs are timed with the releasing grant unloaded, because the characteriser
 loads only the grant that an arc times. The receiving grant waits for the releasing one, so the
 handover grows with the releasing grant's load, which no Liberty table of the receiving grant can
-hold. On the handover bench below, with 1 fF on the receiving grant at tt, R1's fall raises G2
-567 ps later with 1 fF on G1, 597 ps with 15 fF, 703 ps with 40 fF and 881 ps with 0.1 pF, where
-the Liberty gives 565 ps. At ss the same loads give 850, 900, 1,044 and 1,050 ps. When you time a
-handover whose releasing grant drives more than a few femtofarads, add this difference to the
-Liberty's figure. These figures are from ``signoff sim signoff/atoll.toml mutex_handover --corner tt
---at releasing=1f,15f,40f,100f`` (and ``--corner ss``) at commit ff36381.
+hold. With 1 fF on the receiving grant at tt, R1's fall raises G2 625 ps later with 1 fF on G1,
+665 ps with 15 fF, 775 ps with 40 fF and 1,033 ps with 0.1 pF, where the Liberty gives 622 ps. At
+ss the same loads give 941, 1,002, 1,169 and 1,407 ps, against 908 ps in the Liberty. When you time
+a handover whose releasing grant drives more than a few femtofarads, add this difference to the
+Liberty's figure. These figures are from ``signoff sim signoff/atoll.toml mutex_handover --corner
+tt --at releasing=1f,15f,40f,100f`` (and ``--corner ss``) at commit 43d5438.
 
 Mutex bench
 -----------
@@ -739,7 +742,7 @@ solver let the step grow through the metastable wait and granted 55 ps early, an
 grant lies within 1.7 ps of a run at 5 ps.
 
 The limits are those of ``mutex_exclusive``, ``mutex_clean`` and ``mutex_resolves`` and their
-sampled rows. The table gives the figures of ``signoff run signoff/atoll.toml`` at commit ff36381.
+sampled rows. The table gives the figures of ``signoff run signoff/atoll.toml`` at commit 43d5438.
 
 .. list-table::
    :header-rows: 1
@@ -751,36 +754,36 @@ sampled rows. The table gives the figures of ``signoff run signoff/atoll.toml`` 
      - ``resolve_ns``
    * - tt, 3.3 V, 25 C
      - 0
-     - 0.0131
-     - 1.190
+     - 0.0201
+     - 0.977
    * - ss, 3.0 V, 125 C
      - 0
-     - 0.0125
-     - 1.988
+     - 0.0179
+     - 1.494
    * - ff, 3.6 V, -40 C
      - 0
-     - 0.0130
-     - 0.789
+     - 0.0193
+     - 0.696
    * - sf, 3.0 V, 25 C
      - 0
-     - 0.0140
-     - 1.272
+     - 0.0207
+     - 1.034
    * - fs, 3.0 V, 25 C
      - 0
-     - 0.0118
-     - 1.370
+     - 0.0187
+     - 1.104
 
 Over 100 mismatch samples at tt no sample granted both requests, every sample resolved, the
-losing grant rose to between 0.0115 and 0.0138 of VDD, and ``resolve_ns`` lay between 1.023 and
-1.453 ns. A run of the bench took 0.35 s of ngspice analysis time on average and at most 0.49 s,
+losing grant rose to between 0.0187 and 0.0207 of VDD, and ``resolve_ns`` lay between 0.896 and
+1.264 ns. A run of the bench took 0.49 s of ngspice analysis time on average and at most 0.61 s,
 with eight runs at a time on the machine's eight cores. signoff's arcs check does not simulate the
 mutex's R1 to G1 rise or its energies (it notes them), so ``tests/test_mutex_views.py`` drives R1
-alone in a deck of its own and finds the grant 570.6 ps after R1 and 120.50 fJ of internal energy
-at 0.2 ns and 15 fF, against 570.7 ps and 120.47 fJ in the typical Liberty.
+alone in a deck of its own and finds the grant 507.1 ps after R1 and 197.89 fJ of internal energy
+at 0.2 ns and 15 fF, against 507.6 ps and 197.90 fJ in the typical Liberty.
 
-The longest wait is that of the case with R1 first by 1 ps, where G1 wins. The cell is not exactly
-symmetric, and the section below finds its balance point with R1 first by 0.54 ps. Requests closer
-than that are granted to R2, so for requests that arrive within half a picosecond of each other the
+The longest wait is that of the case with R1 first by 1 ps, where G2 wins. The cell is not exactly
+symmetric, and the section below finds its balance point with R1 first by 3.67 ps. Requests closer
+than that are granted to R2, so for requests that arrive within a few picoseconds of each other the
 cell favours R2. That is a matter of fairness and not of correctness: exactly one grant rises.
 
 Handover bench
@@ -811,8 +814,8 @@ grant 1 fF, the smallest table load, and in the other both grants carry 15 fF.
      - the longest time from the falling request to the receiving grant, each at half the supply
 
 The limit is that of ``mutex_handover_exclusive``. The table gives the figures of ``signoff run
-signoff/atoll.toml`` at commit ff36381, with the time by which the receiving grant's rise follows
-the releasing grant's fall, each through half the supply, in the cells of each load case.
+signoff/atoll.toml`` at commit 43d5438, with the time by which the receiving grant's rise follows
+the releasing grant's fall, each through half the supply, in the two cells of each load case.
 
 .. list-table::
    :header-rows: 1
@@ -826,41 +829,41 @@ the releasing grant's fall, each through half the supply, in the cells of each l
      - Rise after fall, 15 fF on both
    * - tt, 3.3 V, 25 C
      - 0
-     - 0.0053
-     - 0.890
-     - 261 to 269 ps
-     - 472 to 479 ps
+     - 0.0143
+     - 1.033
+     - 250 to 260 ps
+     - 380 to 396 ps
    * - ss, 3.0 V, 125 C
      - 0
-     - 0.0063
-     - 1.304
-     - 473 to 484 ps
-     - 744 to 755 ps
+     - 0.0145
+     - 1.407
+     - 397 to 414 ps
+     - 599 to 625 ps
    * - ff, 3.6 V, -40 C
      - 0
-     - 0.0054
-     - 0.711
-     - 187 to 192 ps
-     - 322 to 327 ps
+     - 0.0146
+     - 0.757
+     - 176 to 183 ps
+     - 260 to 271 ps
    * - sf, 3.0 V, 25 C
      - 0
-     - 0.0058
-     - 0.944
-     - 266 to 275 ps
-     - 487 to 495 ps
+     - 0.0176
+     - 1.118
+     - 257 to 268 ps
+     - 397 to 415 ps
    * - fs, 3.0 V, 25 C
      - 0
-     - 0.0045
-     - 0.982
-     - 307 to 316 ps
-     - 563 to 571 ps
+     - 0.0123
+     - 1.100
+     - 297 to 308 ps
+     - 448 to 467 ps
 
 ``overlap_ns`` is 0 at every corner. Over 100 mismatch samples at tt (``signoff sim
-signoff/atoll.toml mutex_handover --samples 100`` at commit ff36381) no sample granted both, and the
-receiving grant rose at least 256 ps after the releasing grant fell with 0.1 pF against 1 fF, and at
-least 465 ps after it with 15 fF on both. With every load of the bench at 1 fF or 0.1 pF in all
+signoff/atoll.toml mutex_handover --samples 100`` at commit 43d5438) no sample granted both, and the
+receiving grant rose at least 245 ps after the releasing grant fell with 0.1 pF against 1 fF, and at
+least 376 ps after it with 15 fF on both. With every load of the bench at 1 fF or 0.1 pF in all
 eight combinations (``signoff sim signoff/atoll.toml mutex_handover --at releasing=1f,100f --at
-receiving=1f,100f --at even=1f,100f`` at commit ff36381), no cell granted both at any corner.
+receiving=1f,100f --at even=1f,100f`` at commit 43d5438), no cell granted both at any corner.
 
 .. include:: mutex_tau.rst
 

@@ -21,11 +21,8 @@ extracted netlist (devices and Magic's wiring capacitors) in ngspice at tt (3.3 
 requests are those of the mutex bench, straight ramps of 0.2 ns from 20 % to 80 %, and each grant
 carries 15 fF. The separation is R2's half-supply time less R1's, so a positive separation has R1
 first. The delay is taken from the first request's half-supply crossing to the winning grant's.
-Both requests stay high, and a trial fails when its grants have not reached their rails 4 ns after
-the later request, or when both grants cross half the supply. The grant that wins a trial near the
-balance point can take more than 3 ns after the later request to come within a tenth of the supply
-of its rail, because its current flows from the other node through the filter and interlock PMOS in
-series.
+Both requests stay high, and a trial fails when its grants have not reached their rails 3 ns after
+the later request, or when both grants cross half the supply.
 
 Every trial is a transient of its own with one cell. A deck holds several trials, each with its
 requests set anew, so that the models are loaded once a run. Cells that share one transient share

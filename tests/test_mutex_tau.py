@@ -37,14 +37,14 @@ def test_the_fitted_tau_lies_within_the_band_of_the_hand_estimate(tt):
 
 
 @MEASURED
-def test_the_earlier_request_wins_far_from_balance_and_each_side_of_it_wins_its_own_grant(tt):
-    for separation, winner in ((1e-9, "G1"), (100e-12, "G1"), (10e-12, "G1"), (-1e-12, "G2"),
+def test_the_earlier_request_wins_far_from_balance_and_g2_wins_at_1_ps_with_r1_first(tt):
+    for separation, winner in ((1e-9, "G1"), (100e-12, "G1"), (10e-12, "G1"), (1e-12, "G2"), (-1e-12, "G2"),
                                (-10e-12, "G2"), (-100e-12, "G2"), (-1e-9, "G2")):
         found = trial(tt, separation)
         print(f"{separation * 1e12:g} ps: {found.winner} after {found.delay * 1e9:.4f} ns")
         assert found.winner == winner
     assert all(found.winner == ("G1" if found.separation > tt.balance else "G2") for found in tt.table)
-    assert 0 < tt.balance < 10e-12
+    assert 1e-12 < tt.balance < 10e-12
     assert tt.bracket < 0.01e-15
 
 
@@ -104,8 +104,7 @@ def test_cells_in_one_transient_agree_with_the_trials(tt, tmp_path):
         found.append(mutex_tau.read_trial(path, separation, VDD))
     for cell in found:
         print(f"{cell.separation * 1e12:.6f} ps: {cell.winner} after {cell.delay * 1e9:.4f} ns")
-    assert [cell.winner for cell in found] == ["G1" if separation > tt.balance else "G2" for separation in separations]
-    assert [cell.winner for cell in found][:2] == ["G2", "G1"]
+    assert [cell.winner for cell in found] == ["G2", "G1", "G2", "G1", "G2"]
     for cell in found[2:]:
         assert cell.delay == pytest.approx(trial(tt, cell.separation).delay, rel=0.01)
 

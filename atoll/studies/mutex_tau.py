@@ -25,7 +25,7 @@ LOAD = 15e-15
 FIRST_AT = 0.3e-9
 
 # A trial ends this long after the later request
-WINDOW = 4e-9
+WINDOW = 3e-9
 
 # Solver
 # The characteriser's reltol of 1e-3 scattered the delays within 30 fs of the balance by up to 8 ps

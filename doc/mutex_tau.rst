@@ -30,8 +30,8 @@ its time steps, and at the characteriser's solver tolerances that moved the bala
 5 fs from one deck to the next. The study therefore also uses tighter tolerances than the
 characteriser (reltol 1e-5, trtol 1, steps of at most 20 ps).
 
-The figures below are from the command at commit 43d5438. It made 12 runs of the delay deck with
-58 trials and one run for the hand estimate, in 25.1 s of CPU on a shared machine. Only tt was run.
+The figures below are from the command at commit 1da0200. It made 12 runs of the delay deck with
+58 trials and one run for the hand estimate, in 22.9 s of CPU on a shared machine. Only tt was run.
 
 .. list-table::
    :header-rows: 1
@@ -134,7 +134,7 @@ quarters, so that it takes two bisection steps. After 11 runs the bracket is 0.0
      - 94.96 ps
 
 The last four rows are from runs of a copy of the study with its solver settings changed, made at
-commit 43d5438 with the same delay deck, bisection and fit. The command does not make them. The run
+commit 1da0200 with the same delay deck, bisection and fit. The command does not make them. The run
 at reltol 1e-6 and trtol 0.25 stopped in ngspice at a request edge and gave no figure. The bracket is
 far narrower than the solver's own error. The command's balance point lies 0.020 fs below that of
 the tightest run, so you should take it as 3.6724 ps, good to about 0.04 fs. The error moves the

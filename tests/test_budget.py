@@ -171,8 +171,9 @@ def test_timer_counts_the_cpu_of_a_process_that_a_child_ran(tmp_path):
     assert done.returncode == 0
     own = float(re.search(r"own cpu (\S+)", done.stdout).group(1))
     wall, cpu = map(float, re.search(r"^==== block: wall (\S+) s, CPU (\S+) s$", done.stdout, re.M).groups())
-    # The timer also counts bash and the interpreter's start, which its own clock began after
-    assert own <= cpu <= own + 0.5
+    # The timer also counts bash. It sums the times builtin's user and system milliseconds and prints
+    # hundredths, so its figure can lie up to 7 ms below the interpreter's own clock.
+    assert own - 0.007 <= cpu <= own + 0.5
     assert wall >= 0.6
     stages, failed = budget.read_stages(tmp_path / "ci" / "stages.tsv")
     assert stages["block"] == (pytest.approx(wall, abs=0.01), pytest.approx(cpu, abs=0.01))

@@ -13,11 +13,16 @@ TYPICAL = ROOT / "lib/atoll_tt_3p30V_25C.lib"
 SLEW, LOAD = 0.2e-9, 15e-15
 
 
+def mutex_pin(path, name):
+    """The mutex's pin group of one Liberty file."""
+    lib = verilog.read_liberty(path)
+    cell = next(group for group in lib.children("cell") if group.names == ["atoll_mutex_1"])
+    return next(group for group in cell.children("pin") if group.names == [name])
+
+
 def grant_rise_table(kind):
     """The typical Liberty's entry of G1's rise from R1 when !R2 at 0.2 ns and 15 fF."""
-    lib = verilog.read_liberty(TYPICAL)
-    cell = next(group for group in lib.children("cell") if group.names == ["atoll_mutex_1"])
-    pin = next(group for group in cell.children("pin") if group.names == ["G1"])
+    pin = mutex_pin(TYPICAL, "G1")
     if kind == "delay":
         timing = next(group for group in pin.children("timing")
                       if group.get("related_pin", "") == "R1" and group.get("when", "") == "!R2")
@@ -73,11 +78,8 @@ def test_the_grant_energy_agrees_with_the_liberty(simulated):
 # slow one included, where the grant's pull-up is weakest
 @pytest.mark.parametrize("corner", ["tt_3p30V_25C", "ss_3p00V_125C", "ff_3p60V_m40C"])
 def test_both_grants_keep_a_max_capacitance_of_the_largest_table_load(corner):
-    lib = verilog.read_liberty(ROOT / f"lib/atoll_{corner}.lib")
-    cell = next(group for group in lib.children("cell") if group.names == ["atoll_mutex_1"])
     for name in ("G1", "G2"):
-        pin = next(group for group in cell.children("pin") if group.names == [name])
-        found = pin.get("max_capacitance", f"{corner} {name}")
+        found = mutex_pin(ROOT / f"lib/atoll_{corner}.lib", name).get("max_capacitance", f"{corner} {name}")
         assert found is not None, f"{corner} {name} has no max_capacitance"
         found = float(found)
         print(f"{corner} {name}: max_capacitance {found:g} pF")
